@@ -18,21 +18,17 @@ vprobe_on factor 0 1
 xprobe out 0 factor bench_probe
 
 .control
-save v(out)
-save @m.xdut.xcore.xdiamond.xsink.msky130_fd_pr__nfet_g5v0d10v5[vds]
-save @m.xdut.xcore.xdiamond.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-save @m.xdut.xcore.xdiamond.xp2_1.msky130_fd_pr__pfet_g5v0d10v5[vgs]
-save @m.xdut.xcore.xdiamond.xsource1.msky130_fd_pr__pfet_g5v0d10v5[vds]
-save @m.xdut.xcore.xdiamond.xsource1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save v(out) v(vdd) v(xdut.xcore.pg) v(xdut.xcore.xdiamond.ng)
 dc vdac 0.18625 0.37625 0.00125
 write inl.raw v(out)
 
-* headroom of the diamond at both ends of the ramp
-let sink_margin = @m.xdut.xcore.xdiamond.xsink.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xcore.xdiamond.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let p2_vsg = abs(@m.xdut.xcore.xdiamond.xp2_1.msky130_fd_pr__pfet_g5v0d10v5[vgs])
-let source_margin = abs(@m.xdut.xcore.xdiamond.xsource1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xdiamond.xsource1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-meas dc sink_margin_v find sink_margin at=0.1875
+* headroom of the diamond at both ends of the ramp, from labelled nets, because
+* extraction renumbers the devices
+let sink_vds = v(xdut.xcore.pg)
+let p2_vsg = v(out) - v(xdut.xcore.pg)
+let source_vsd = v(vdd) - v(xdut.xcore.xdiamond.ng)
+meas dc sink_vds_v find sink_vds at=0.1875
 meas dc p2_vsg_v find p2_vsg at=0.1875
-meas dc source_margin_v find source_margin at=0.375
+meas dc source_vsd_v find source_vsd at=0.375
 .endc
 .end

@@ -28,12 +28,12 @@ save v(out) v(sense) i(vinj)
 
 alter vinj acmag = 1
 alter iinj acmag = 0
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let tv = -v(out) / v(sense)
 
 alter vinj acmag = 0
 alter iinj acmag = 1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let ti = (1 + i(vinj)) / (-i(vinj))
 
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -43,7 +43,7 @@ meas ac crossover_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=$&crossover_hz
 let pm_deg = 180 + phase_deg
 let crossover_khz = crossover_hz / 1000
-meas ac dc_loop_db find loop_db at=1k
+meas ac dc_loop_db find loop_db at=1
 
 * gain margin where the phase first reaches -180, or the loss at the top of the sweep
 let margin_db = -loop_db[length(loop_db) - 1]

@@ -8,10 +8,22 @@ xcore vdd vss vddl en ibias vin out out sitbias_core
 * testbench can break the loop there.
 .subckt sitbias_core vdd vss vddl en ibias vin out sense
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
-xbias vdd vss ibias en pd_lv pd pdb bp bpc bn bnc sitbias_bias
+xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss vin fb ncs bp bpc pd pd_lv sitbias_ota
-xdiamond vdd vss ncs out bp bn pd pdb pd_lv sitbias_diamond
+xdiamond vdd vss ncs out bp bn pd pd_lv pg sitbias_diamond
 xdivider sense fb vss sitbias_divider
+
+* DEEP N-WELL POCKETS OF THE DIAMOND
+* Junction estimates. Extraction gives these junctions only as linear capacitance under
+* diffusion and taps, so the kit's diodes stand here at the pocket areas and perimeters
+* that layout/sitbias_diamond.py prints, and pg is a port of the diamond for the n1 pocket.
+* The kit divides the diodes' series resistance by area, which leaves about 1e-12 ohm and a
+* node that ngspice cannot settle, so the area is kept near zero and the bottom capacitance
+* is folded into an equivalent perimeter at the usual reverse bias instead.
+xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=445
+xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1338
+xdeep_n1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=198
+xdeep_n2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=282
 
 * WIRE ESTIMATES
 cw_out out vss 150f                 $ estimate: output bus to the probe pad

@@ -1,4 +1,4 @@
-.subckt sitbias_bias vdd vss ibias en pd_lv pd pdb bp bpc bn bnc
+.subckt sitbias_bias vdd vss ibias pd_lv pd pdb bp bpc bn bnc
 
 * REFERENCE
 xmpref  pref_mid bp   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bp unit, gm/ID 10 at L=1 (pfet tt), 0.93 uA/um

@@ -1,4 +1,4 @@
-.subckt sitbias_diamond vdd vss in out bp bn pd pdb pd_lv
+.subckt sitbias_diamond vdd vss in out bp bn pd pd_lv pg
 
 * P1 FOLLOWER AND ITS SOURCE
 * Five bp units, gm/ID 10 at L=1 (pfet tt), 0.93 uA/um. They are repeated, because a w=50
@@ -49,22 +49,5 @@ xpull_lv ng pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45
 * which is the output, so a gate that followed the vdd ramp lifted an idle output by 0.3 V.
 xpull_pg pg pd out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpull_pglv pg pd_lv out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* DEEP N-WELL POCKETS
-* Pocket estimates: n2 1350 um2 and 167 um, n1 370 um2 and 135 um, deep n-well 1900 um2 and 191 um
-* around n2 and 810 um2 and 159 um around n1.
-* The kit divides these diodes' series resistance by area, which leaves about 1e-12 ohm at real
-* areas and a pocket node that ngspice cannot settle. Area is kept near zero and the bottom
-* capacitance is folded into an equivalent perimeter at the usual reverse bias instead.
-xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=445
-xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1338
-xdeep_n1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=198
-xdeep_n2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=282
-
-* WIRE LOADS
-* Estimates for the routes between the followers and the output pair.
-cwire_ng ng vss 20f
-cwire_pg pg vss 20f
-cwire_out out vss 30f
 
 .ends sitbias_diamond
