@@ -3,9 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all deps tables test sim signoff crossings offset300 clean
+LAYOUTS := sitbias_diamond sitbias_divider
 
-all: tables
+.PHONY: all deps tables layout pictures test sim signoff crossings offset300 clean
+
+all: tables layout
 
 deps: build/deps.stamp
 
@@ -19,13 +21,21 @@ tables: build/gmid/nfet_tt.csv
 build/gmid/nfet_tt.csv: sitbias/gmid.py sitbias/raw.py signoff/sitbias.limits.toml build/deps.stamp
 	$(PYTHON) -m sitbias.gmid --limits signoff/sitbias.limits.toml --out build/gmid
 
+layout: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
+
+build/gds/%.gds: layout/%.py build/deps.stamp
+	$(PYTHON) layout/$*.py $@
+
+pictures: layout
+	$(PYTHON) layout/plot.py
+
 test: build/deps.stamp
 	$(PYTHON) -m pytest -q tests
 
-sim: tables
+sim: tables layout
 	signoff sim signoff/sitbias.toml $(BENCH) --corner $(CORNER)
 
-signoff: tables
+signoff: tables layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

@@ -20,10 +20,9 @@ xdivider sense fb vss sitbias_divider
 * The kit divides the diodes' series resistance by area, which leaves about 1e-12 ohm and a
 * node that ngspice cannot settle, so the area is kept near zero and the bottom capacitance
 * is folded into an equivalent perimeter at the usual reverse bias instead.
-xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=445
-xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1338
-xdeep_n1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=198
-xdeep_n2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=282
+xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=247 $ 204.4 um2 and 75.7 um at 3.95 V reverse
+xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1253 $ 1281.9 um2 and 144.5 um at 2.75 V
+xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=260 $ 1798 um2 and 173.2 um at 5 V
 
 * WIRE ESTIMATES
 cw_out out vss 150f                 $ estimate: output bus to the probe pad
