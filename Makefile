@@ -41,8 +41,8 @@ signoff: tables layout
 clean:
 	rm -rf build
 
-crossings: build/deps.stamp
-	$(PYTHON) -m sitbias.crossings --out build/crossings --report doc/crossings.md
+crossings: layout build/deps.stamp
+	$(PYTHON) -m sitbias.crossings --config crossings/sitbias.toml --report doc/crossings.md
 
 offset300: build/deps.stamp
 	signoff sim signoff/sitbias.toml dc --corner tt --samples 300

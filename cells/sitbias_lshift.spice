@@ -5,7 +5,7 @@ xminvp pd_lv en vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74
 xminvn pd_lv en vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the PMOS width
 
 * PULL-DOWNS
-xmdownpd  pd  en    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.4 times the pull-up at sf, -20 C, 5.5 V, gate at 1.62 V
+xmdownpd  pd  en    vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 times the pull-up with slow NMOS and fast PMOS (fs), -20 C, 5.5 V, gate at 1.62 V
 xmdownpdb pdb pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same margin, pd_lv at 1.62 V
 
 * CROSS-COUPLED LOADS

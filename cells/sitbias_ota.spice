@@ -16,14 +16,18 @@ xm_inp out1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.9
 xm_inn mirror inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/ID 11.5 at L=2 (pfet tt), 0.21 uA/um, 96 um2
 
 * MIRROR LOAD
-* gm/ID 10 keeps the mirror's Vgs low enough for the pair to stay saturated at the lowest input
-* at ss_hot. 54 um2 still holds the 3-sigma offset near 7 mV.
-xm_mirror mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 0.56 uA/um, between gm/ID 10 at L=2 (0.82) and L=4 (0.42), nfet tt
-xm_mirror_out out1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ same as the diode
+* gm/ID 14 keeps the mirror's Vgs low enough for the pair to stay saturated at the lowest input
+* with slow NMOS and fast PMOS at 85 C, where |Vthp| is lowest against Vthn. 162 um2 holds the
+* 3-sigma offset under 7 mV.
+xm_mirror mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=3 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ 0.19 uA/um, gm/ID 14.4 (nfet tt)
+xm_mirror_out out1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=3 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ same as the diode
 
 * COMMON-SOURCE STAGE
-* Sized at the mirror's current density, so its Vgs equals the diode's and the systematic offset cancels.
-xm_cs ncs out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=3 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ ten mirror widths for 100 uA, 0.56 uA/um
+* Ten times the mirror's W/L, so its Vgs follows the diode's and the systematic offset cancels.
+* The two Vgs agree within 0.1 mV at tt and 9 mV with slow NMOS and fast PMOS at 85 C. L=2 rather
+* than the mirror's 3 keeps the gate capacitance on out1 down, which would otherwise cost
+* supply-step rejection.
+xm_cs ncs out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=360 l=2 ad=104.4 as=104.4 pd=720.58 ps=720.58 $ 100 uA, 0.28 uA/um, gm/ID 14.4 (nfet tt)
 
 * CASCODED LOAD
 xm_load1 load_top bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten bp units, 100 uA
@@ -49,7 +53,7 @@ xm_loadc10 ncs bpc load_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=
 
 * COMPENSATION
 xr_null out1 zero vss sky130_fd_pr__res_high_po w=2.85 l=25 $ 3 kOhm at 325 Ohm/sq plus head, above 1/gm of the CS device
-xc_miller zero ncs sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3.0 pF at 2 fF/um2, GBW = gm1 / (2 pi Cc)
+xc_miller zero ncs sky130_fd_pr__cap_mim_m3_1 w=38.3 l=38.3 $ 2.9 pF at 2 fF/um2, GBW = gm1 / (2 pi Cc); 38.3 rather than 38.5 keeps the bandwidth with the wider CS stage
 
 * POWER-DOWN PULLS
 xm_pd_gate out1 pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

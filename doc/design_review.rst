@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification
 and the plan and working each case by hand. A second review of the plan followed
-later. The table keeps every finding, what was done about it, and the bench, row,
+later, and a third covered the drawn core (L rows). The H rows are margins and
+statements found wrong on the first landing by runs outside the project's own
+testbenches. The table keeps every finding, what was done about it, and the bench, row,
 planted fault or run that shows it. Runs outside CI are ``make offset300`` and
 ``make crossings``, whose report is doc/crossings.md.
 
@@ -41,20 +43,21 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
    * - R3
      - A 20 um2 input pair gives 11.9 mV of 3-sigma offset with the mirror.
      - medium
-     - Pair devices of 96 um2. The mirror is 54 um2 at gm/ID 10, not gm/ID 6,
+     - Pair devices of 96 um2. The mirror is 162 um2 at gm/ID 14, not gm/ID 6,
        because at gm/ID 6 its Vgs put the pair in triode at ss_hot and the
-       lowest input. The measured 3-sigma offset is 7.1 mV.
+       lowest input (see H2). The measured 3-sigma offset is 6.7 mV.
      - offset_3sigma stretch row, 30 samples at tt. ``make offset300`` ran the dc
-       testbench over 300 samples at tt: offset within -6.5 and +6.5 mV at 3
-       sigma, gain 7.981 to 8.018 (schematic).
+       testbench over 300 samples at tt: offset within -6.1 and +6.1 mV at 3
+       sigma, gain 7.976 to 8.018 (diamond and divider extracted).
    * - R4
      - At ss_cold, 1.5 V and -1 mA, p2's gate sits near 0.1 V and n1's sink
        leaves saturation if p2 is an ordinary device.
      - medium
      - p2 is sized for Vsg of at most 1.28 V at 1.1 mA at ss_cold, p1 is one
        eighth of it, and n1's sink has a saturation voltage of at most 0.1 V.
-     - inl bench prints Vds minus Vdsat of n1's sink, Vsg of p2 and the margin
-       of p1's source at both ends; inl row at ss_cold.
+     - inl bench prints the Vds of n1's sink and the Vsg of p2 at the bottom of
+       the ramp and the Vsd of p1's source at the top (0.236 V, 1.264 V and
+       0.446 V at ss_cold, extracted diamond); inl row at ss_cold.
    * - R5
      - With vddl absent the level shifter comes up enabled.
      - medium
@@ -66,11 +69,13 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - The shifter's hardest flip (slow NMOS at -20 C and vddl of 1.62 V
        against fast PMOS at 5.5 V) was never simulated.
      - medium
-     - Pull-downs sized for at least twice the needed strength at sf, -20 C,
-       5.5 V and vddl of 1.62 V.
+     - Pull-downs sized for at least twice the pull-up's strength. With slow
+       NMOS and fast PMOS (the kit's fs), -20 C, 5.5 V and the gate at 1.62 V
+       a pull-down carries 2.5 times the pull-up's current (4.0 times with the
+       kit's sf, which was the corner first used and is the easy skew, see H1).
      - wake and held_off rows at both supply extremes; the startup and wake_ncs
-       testbenches at sf, -20 C, 5.5 V, vddl 1.62 V (doc/crossings.md, from
-       ``make crossings``).
+       testbenches at fs, -20 C, 5.5 V, vddl 1.62 V (doc/crossings.md, from
+       ``make crossings``): wake 2.93 us, output at most 48 mV before en.
    * - R7
      - ncs floats in power-down, so a wake can start with n2 driven to the rail
        and the output above 3.0 V.
@@ -78,8 +83,9 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - ncs is pulled to vss with the CS gate. wake_us is taken at the last exit
        from the 1% band and the peak after en is printed.
      - wake row; the wake_ncs testbench, which starts with ncs at vdd in
-       power-down, at ff_cold, ss_hot and sf, -20 C, 5.5 V (doc/crossings.md).
-       ncs is below 0.1 mV at en and the output peaks at 2.26 V.
+       power-down, at ff_cold, ss_hot and fs, -20 C, 5.5 V, vddl 1.62 V
+       (doc/crossings.md). ncs is below 0.1 mV at en and the output peaks at
+       2.26 V.
    * - R8
      - Budget errors: the fb node pole is 12 to 16 MHz, the deep n-well couples
        about 0.3 pF into out, each divider unit needs 370 um2, and the ibias pin
@@ -94,10 +100,98 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        about 1.1 V. An ideal bench sink hid this.
      - high
      - The series switch is a common-gate NMOS whose gate is held near 3.5 V by
-       a diode stack and a capacitor to vss, so the pin sits at 1.74 to 2.15 V
-       and does not follow vdd. A gate at pdb was tried first and let the pin's
-       1 pF feed supply ripple into the reference. Every testbench draws ibias
+       a diode stack and a capacitor to vss, so the pin sits at 1.63 to 2.36 V
+       over the corners and crossings and does not follow vdd. A gate at pdb
+       was tried first and let the pin's 1 pF feed supply ripple into the
+       reference. Every testbench draws ibias
        through a cascoded kit NMOS mirror that needs Vgs + Vdsat, and the README
        states the pin's range.
      - ibias_headroom row (dc bench, pin voltage at every corner), and every
        row, since each bench biases the driver through that sink.
+   * - L1
+     - The divider's block-alone row, every one of 30 samples within 0.1% of 8,
+       holds with a probability of about 1e-4, because the ratio's sigma is
+       0.09%.
+     - high
+     - The row asks for every sample within 0.5% of 8, the divider's share of
+       the 1% gain budget.
+     - ratio and ratio_mismatch rows of signoff/divider.toml, on the extracted
+       divider: 8.000 at the four corners, 7.987 to 8.015 over 30 samples at tt.
+   * - L2
+     - Extraction renumbers the diamond's devices, so the inl testbench's
+       operating-point probes vanish and the inl row fails at every corner.
+     - high
+     - The inl testbench reads the diamond's headroom from labelled nets: the
+       sink's Vds is v(pg), p2's Vsg is v(out) - v(pg) and the source unit's
+       Vsd is vdd - v(ng). ng, pg and out are labelled in the diamond's top
+       cell, and pg is now a port.
+     - inl row at every corner on the extracted diamond; diamond_supply row of
+       signoff/diamond.toml.
+   * - L3
+     - The model's closed-loop .noise run includes two fully-on
+       nfet_g5v0d10v5 in the level shifter, to which the kit gives negative
+       thermal noise.
+     - medium
+     - The model will integrate the output noise spectrum itself and print the
+       per-device contributions once. The model is not built yet.
+     - Not covered yet. The model and its command bench are listed in
+       signoff/pending.
+   * - L4
+     - Extraction carries the deep n-well pocket junctions only as linear
+       capacitance under diffusion and taps, about half of the kit's diode.
+     - low
+     - The pocket and deep n-well diodes moved out of sitbias_diamond into
+       sitbias_core, at the areas and perimeters that the drawing script
+       prints (n2 pocket 1282 um2, n1 pocket 204 um2, deep n-well 1798 um2),
+       so the extracted runs count both.
+     - held_off, supply_step and psrr rows with the drawn diamond.
+   * - L5
+     - The planned order D U U U L U U U U D does not cancel a gradient, and
+       one alternate-end strap would short a chain node to fb or vss.
+     - low
+     - Sixteen half-length units in the order dummy, seven upper, two lower,
+       seven upper, dummy. Links that meet a lower unit's head run in met2.
+     - LVS of the divider; gain and gain_mismatch rows; the planted fault
+       divider_fb_tap, which moves the fb tap one unit along the row and fails
+       LVS.
+   * - L6
+     - The diamond's netlist still declares pdb, so a layout drawn to the plan
+       has no pdb label and extraction stops.
+     - low
+     - pdb is dropped from sitbias_diamond and en from sitbias_bias, with their
+       instances.
+     - LVS of the diamond (signoff/diamond.toml).
+   * - H1
+     - The crossings read the kit's skewed corners backwards. For g5v0d10v5 the
+       kit's sf file gives a fast NMOS (vth0 -45 mV) and a slow PMOS (|vth0|
+       +80 mV), so the crossing described as slow NMOS and fast PMOS was the
+       opposite, and the real worst skews were never run.
+     - medium
+     - Crossings are named by what their devices do, and both skews run at
+       4.5 V and 85 C and at 5.5 V and -20 C. They run through signoff sim on
+       their own configuration, so the drawn blocks are simulated extracted.
+     - ``make crossings``, whose report is doc/crossings.md.
+   * - H2
+     - With slow NMOS and fast PMOS (the kit's fs), 4.5 V and 85 C, the OTA
+       pair keeps 43 mV of Vsd - Vdsat at the lowest input, 26 mV in the worst
+       of 30 samples, where the nonlinearity rises to 1.34 mV.
+     - medium
+     - The mirror moves to gm/ID 14 (w=54 l=3) and the CS stage to ten times
+       its W/L at L=2 (w=360 l=2), with a 38.3 um Miller capacitor. The worst
+       of 30 samples keeps 0.132 V, and supply rejection improved (three
+       recorded attempts in doc/failures.md).
+     - ota_margin testbench with 30 samples at that crossing and the inl
+       testbench at the four skews, both in ``make crossings``; psrr_10k,
+       psrr_1meg, supply_step and offset_3sigma rows.
+   * - H3
+     - The README's ibias pin range was wrong. With fast NMOS and slow PMOS
+       (the kit's sf), 4.5 V and 85 C, the pin sits at 1.631 V, below the
+       stated 1.74 V.
+     - low
+     - The README states the range measured over the corners and every
+       crossing, 1.63 to 2.36 V, so the chip's sink must work down to 1.6 V.
+       The clamp was not raised. Every pin voltage above it would come out of
+       the switch's own Vds at 4.5 V, which is 0.55 V at ss_cold (bpc at
+       2.67 V, pin at 2.12 V, dc testbench).
+     - ibias_headroom row (at least 1.5 V at every corner); the dc testbench at
+       every crossing in ``make crossings``.

@@ -1,140 +1,337 @@
-"""Testbenches at the corner crossings that the specification's ranges allow, outside CI."""
+"""Testbench runs at the corner crossings, made by signoff sim on the crossing configuration."""
 
 import argparse
+import dataclasses
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import tomllib
 
-CELLS = ["sitbias_bias", "sitbias_lshift", "sitbias_ota", "sitbias_diamond", "sitbias_divider"]
+CONFIG = "crossings/sitbias.toml"
 
-# name: process, vdd, temp, res and cap, vddl, reason
-CROSSINGS = {
-    "ss_cold_passives_low": ("ss", 4.5, -20, "low", 1.62, "slow and cold transistors against low passives"),
-    "ff_hot_low_supply": ("ff", 4.5, 85, "high", 1.62, "fast and hot at low supply, against high passives"),
-    "sf_cold_high_supply": ("sf", 5.5, -20, "nom", 1.62, "slow NMOS, fast PMOS, cold, at 5.5 V and vddl of 1.62 V"),
-    "ff_cold": ("ff", 5.5, -20, "low", 1.98, "corner of the limits, for the wake from a high ncs"),
-    "ss_hot": ("ss", 4.5, 85, "high", 1.62, "corner of the limits, for the wake from a high ncs"),
+CROSSINGS = [
+    "slow_cold_passives_low",
+    "fast_hot_passives_high",
+    "nfast_pslow_hot",
+    "nslow_pfast_hot",
+    "nfast_pslow_cold",
+    "nslow_pfast_cold",
+    "nslow_pfast_cold_vddl_low",
+]
+SKEWS = ["nfast_pslow_hot", "nslow_pfast_hot", "nfast_pslow_cold", "nslow_pfast_cold"]
+LIMIT_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+REASONS = {
+    "slow_cold_passives_low": "slow and cold transistors against low passives",
+    "fast_hot_passives_high": "fast and hot transistors at the low supply against high passives",
+    "nfast_pslow_hot": "skew at the low supply and hot, where the ibias pin sits lowest",
+    "nslow_pfast_hot": "skew at the low supply and hot, where the OTA pair has the least headroom",
+    "nfast_pslow_cold": "skew at the high supply and cold",
+    "nslow_pfast_cold": "skew at the high supply and cold",
+    "nslow_pfast_cold_vddl_low": "the level shifter's hardest flip: slow NMOS pull-downs driven from the lowest vddl against fast PMOS at 5.5 V",
+    "tt": "corner of the limits",
+    "ss_hot": "corner of the limits, also for the wake with ncs forced to vdd",
+    "ss_cold": "corner of the limits",
+    "ff_cold": "corner of the limits, also for the wake with ncs forced to vdd",
 }
 
-# crossing: benches, each with its parameter sets; startup runs at both supply extremes
-BOTH_SUPPLIES = [("startup", {"vdd": 4.5}), ("startup", {"vdd": 5.5})]
-PLAN = {
-    "ss_cold_passives_low": [("dc", {}), ("psr", {}), ("step", {}), ("stb", {"vset": 3.0})] + BOTH_SUPPLIES,
-    "ff_hot_low_supply": [("dc", {}), ("psr", {}), ("step", {}), ("stb", {"vset": 1.5})] + BOTH_SUPPLIES,
-    "sf_cold_high_supply": [("dc", {})] + BOTH_SUPPLIES + [("wake_ncs", {})],
-    "ff_cold": [("wake_ncs", {})],
-    "ss_hot": [("wake_ncs", {})],
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    bench: str
+    corners: tuple
+    samples: int = 0
+    sweep: tuple = ()  # (name, (values, ...)) pairs, passed as --at
+
+    def command(self, config, jobs):
+        words = ["signoff", "sim", config, self.bench, "--corner", ",".join(self.corners), "--samples", str(self.samples), "-j", str(jobs)]
+        for name, values in self.sweep:
+            words += ["--at", f"{name}={','.join(values)}"]
+        return words
+
+    def points(self):
+        """Every (corner, conditions) pair that the step must leave figures for."""
+        combos = [{}]
+        for name, values in self.sweep:
+            combos = [combo | {name: float(value)} for combo in combos for value in values]
+        return [(corner, combo) for corner in self.corners for combo in combos]
+
+
+# The dc runs take in the corners of the limits too, so that the ibias pin's range covers both.
+# stb runs at every output level of the phase-margin row, and the report names the hardest.
+PLAN = [
+    Step("dc", tuple(CROSSINGS + LIMIT_CORNERS)),
+    Step("psr", tuple(CROSSINGS)),
+    Step("step", tuple(CROSSINGS)),
+    Step("stb", tuple(CROSSINGS), sweep=(("vset", ("1.5", "2.25", "3.0")),)),
+    Step("startup", tuple(CROSSINGS), sweep=(("vdd", ("4.5", "5.5")),)),
+    Step("inl", tuple(SKEWS)),
+    Step("wake_ncs", ("ff_cold", "ss_hot", "nslow_pfast_cold_vddl_low")),
+    Step("ota_margin", tuple(CROSSINGS)),
+    Step("ota_margin", ("nslow_pfast_hot",), samples=30),
+]
+
+# Figures shown in the report, each of which must be printed
+FIGURES = {
+    "dc": ["gain", "offset_mv", "ibias_v"],
+    "psr": ["psrr_10k_db", "psrr_1meg_db", "psrr_worst_db"],
+    "step": ["peak_mv"],
+    "stb": ["pm_deg", "crossover_khz", "gain_margin_db"],
+    "startup": ["off_mv", "wake_us", "peak_after_v"],
+    "inl": ["inl_mv"],
+    "wake_ncs": ["ncs_at_en_v", "out_before_en_v", "peak_after_v", "wake_us"],
+    "ota_margin": ["margin_v", "tail_v", "mirror_v"],
 }
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"(\w+)=(none|({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER})\))?)")
+LABEL = re.compile(r"^(\w+) ([\w.+-]+)((?: \w+=\S+)*)( mismatch)?: (.*)$")
+NETLISTS = re.compile(r"^Not a sign-off\. (?:Schematic of (.*)|Configured netlists|Extracted netlists); runs in (\S+)$")
 
 
-def header(process, vdd, temp, passives, vddl, pdk_root):
-    base = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
-    rescap = {"nom": "res_typical__cap_typical", "low": "res_low__cap_low", "high": "res_high__cap_high"}[passives]
-    lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {base}/continuous/parameters_fet_{process}.spice",
-        f".include {base}/continuous/parameters_res_{passives}.spice",
-        f".include {base}/continuous/parameters_cap_{passives}.spice",
-    ]
-    for models in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
-        lines.append(f".include {base}/continuous/models_{models}.spice")
-    lines += [
-        f".include {base}/corners/{process}.spice",
-        f".include {base}/corners/{process}/specialized_cells.spice",
-        f".include {base}/rescap/{rescap}.spice",
-        f".include {base}/rescap/{rescap}__lin.spice",
-        f".temp {temp}",
-        f".param vdd={vdd} vddl={vddl}",
-    ]
-    return lines
+class CrossingError(Exception):
+    pass
 
 
-def deck(bench, crossing, params, root, pdk_root):
-    process, vdd, temp, passives, vddl, _ = CROSSINGS[crossing]
-    source = open(os.path.join(root, "benches", f"{bench}.sp")).read().splitlines()
-    lines = [source[0]] + header(process, vdd, temp, passives, vddl, pdk_root)
-    lines += [f".include {root}/cells/{cell}.spice" for cell in CELLS]
-    lines += [".option seed=1"]
-    for line in source[1:]:
-        include = re.match(r"\.include\s+(\S+)", line, re.I)
-        param = re.match(r"\.param\s+(\w+)\s*=", line)
-        if include:
-            line = f".include {os.path.normpath(os.path.join(root, 'benches', include.group(1)))}"
-        elif param and param.group(1) in params:
+@dataclasses.dataclass
+class Run:
+    bench: str
+    corner: str
+    changes: dict
+    mismatch: bool
+    figures: dict  # name: (least, greatest, sigma or None)
+
+    @property
+    def label(self):
+        words = [self.corner, *(f"{name}={value:g}" for name, value in self.changes.items())]
+        return " ".join(words + ["(mismatch samples)"] * self.mismatch)
+
+
+# KIT SKEWS
+
+def skew(process, pdk_root):
+    """Which way each g5v0d10v5 device moves in the kit's process file, judged against the kit's own ss file."""
+    folder = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "continuous")
+    shifts = {name: _vth_shifts(os.path.join(folder, f"parameters_fet_{name}.spice")) for name in (process, "ss")}
+    found = {}
+    for device in ("nfet", "pfet"):
+        shift, slow = shifts[process][device], shifts["ss"][device]
+        found[device] = "typical" if shift == 0 else "slow" if (shift > 0) == (slow > 0) else "fast"
+    return found
+
+
+def _vth_shifts(path):
+    text = open(path).read()
+    shifts = {}
+    for device in ("nfet", "pfet"):
+        match = re.search(rf"^\.param sw_vth0_sky130_fd_pr__{device}_g5v0d10v5 = \{{0\.0\+corner_factor\*({NUMBER})\}}", text, re.M)
+        if not match:
+            raise CrossingError(f"{path}: no vth0 shift for {device}_g5v0d10v5")
+        shifts[device] = float(match[1])
+    return shifts
+
+
+def describe(process, pdk_root):
+    if process in ("tt", "ss", "ff"):
+        return {"tt": "typical", "ss": "slow NMOS and PMOS", "ff": "fast NMOS and PMOS"}[process]
+    devices = skew(process, pdk_root)
+    return f"{devices['nfet']} NMOS, {devices['pfet']} PMOS"
+
+
+# CONFIGURATION
+
+def load(path):
+    """Corners, rows and cells of a configuration with its includes, as signoff adds them up."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    merged = {"corner": [], "spec": [], "cells": []}
+    included = table.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, values in load(other).items():
+            merged[key] += values
+    merged["corner"] += table.get("corner", [])
+    merged["spec"] += table.get("spec", [])
+    merged["cells"] += table.get("library", {}).get("cells", [])
+    return merged
+
+
+# SIGNOFF OUTPUT
+
+def parse(step, text):
+    """The runs of one step from what signoff sim printed, and the blocks it simulated from schematics."""
+    runs, schematic = [], None
+    for line in text.splitlines():
+        if netlists := NETLISTS.match(line):
+            listed = netlists[1] or ""
+            if re.search(r" and \d+ more$", listed):
+                raise CrossingError(f"signoff cut the list of schematic blocks short: {line}")
+            schematic = [name for name in listed.split(", ") if name]
             continue
-        lines.append(line)
-    for name, value in params.items():
-        lines.insert(len(lines) - 1, f".param {name}={value}")
-    return "\n".join(lines) + "\n"
+        match = LABEL.match(line)
+        if not match or match[1] != step.bench:
+            continue
+        changes = {}
+        for word in match[3].split():
+            name, value = word.split("=", 1)
+            try:
+                changes[name] = float(value)
+            except ValueError:
+                raise CrossingError(f"{step.bench} at {match[2]}: unreadable condition {word}") from None
+        runs.append(Run(step.bench, match[2], changes, bool(match[4]), _figures(step.bench, match[2], match[5])))
+    if schematic is None:
+        raise CrossingError(f"{step.bench}: signoff did not say which netlists it simulated")
+    _check(step, runs)
+    return runs, schematic
 
 
-def run(job, root, pdk_root, out):
-    crossing, bench, params = job
-    tag = "_".join([crossing, bench] + [f"{key}_{value}" for key, value in params.items()])
-    folder = os.path.join(out, tag)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(bench, crossing, params, root, pdk_root))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-
+def _figures(bench, corner, summary):
+    words = summary.split(", ")
+    matches = [VALUE.fullmatch(word) for word in words]
+    if not all(matches):
+        raise CrossingError(f"{bench} at {corner} failed: {summary}")
     figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    errors = [line for line in log.splitlines() if line.startswith("Error") or "failed!" in line]
-    if result.returncode != 0:
-        errors.append(f"ngspice exited {result.returncode}")
-    return crossing, bench, params, figures, errors
+    for match in matches:
+        if match[2] == "none":
+            figures[match[1]] = None
+        else:
+            least = float(match[3])
+            figures[match[1]] = (least, float(match[4]) if match[4] else least, float(match[5]) if match[5] else None)
+    return figures
+
+
+def _check(step, runs):
+    for corner, changes in step.points():
+        found = [run for run in runs if run.corner == corner and run.changes == changes and run.mismatch == bool(step.samples)]
+        where = " ".join([step.bench, corner, *(f"{name}={value:g}" for name, value in changes.items())])
+        if len(found) != 1:
+            raise CrossingError(f"{where}: signoff printed {len(found)} results, not one")
+        missing = [name for name in FIGURES[step.bench] if found[0].figures.get(name) is None]
+        if missing:
+            raise CrossingError(f"{where}: no figure {', '.join(missing)}")
+
+
+# LIMITS
+
+def flags(run, rows):
+    """Words for each shown figure that lies past a limit of a row on it. Rows with a statistic judge a spread, not a run."""
+    found = []
+    for name in FIGURES[run.bench]:
+        least, greatest, _ = run.figures[name]
+        for row in rows:
+            if row.get("figure") != f"{run.bench}.{name}" or "statistic" in row:
+                continue
+            kind = " (stretch)" if row.get("stretch") else ""
+            if "min" in row and least < row["min"]:
+                found.append(f"{name} {least:.5g} below {row['min']:g} of {row['name']}{kind}")
+            if "max" in row and greatest > row["max"]:
+                found.append(f"{name} {greatest:.5g} above {row['max']:g} of {row['name']}{kind}")
+    return found
+
+
+# REPORT
+
+def _value(figure):
+    least, greatest, sigma = figure
+    if sigma is None:
+        return f"{least:.5g}"
+    return f"{least:.5g} to {greatest:.5g} (sigma {sigma:.3g})"
+
+
+def report(results, config, pdk_root):
+    corners = {entry["name"]: entry for entry in config["corner"]}
+    schematic = sorted({name for _, _, listed in results for name in listed})
+    extracted = [name for name in config["cells"] if name not in schematic]
+    shown = list(dict.fromkeys(run.corner for _, runs, _ in results for run in runs))
+
+    lines = [
+        "# Corner crossings",
+        "",
+        "This file is generated by `make crossings` (sitbias/crossings.py), which runs `signoff sim` on crossings/sitbias.toml",
+        "for each testbench below and writes down what it prints. Do not edit it by hand.",
+        "",
+        f"Blocks simulated from the schematic: {', '.join(schematic) or 'none'}.",
+        f"Blocks simulated from the extracted layout: {', '.join(extracted) or 'none'}.",
+        "",
+        "The kit's skewed corners are named here by what the devices do, as read from the kit's parameter files.",
+        "For g5v0d10v5 devices the kit's sf corner gives a "
+        + describe("sf", pdk_root).replace(",", " and a")
+        + ", and fs gives a "
+        + describe("fs", pdk_root).replace(",", " and a")
+        + ".",
+        "",
+        "## Crossings",
+        "",
+        "| Corner | Process | Devices | vdd (V) | Temperature (C) | Passives | vddl (V) | Why |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name in shown:
+        entry = corners[name]
+        passives = entry.get("res", "typical")
+        vddl = entry.get("params", {}).get("vddl", "")
+        lines.append(f"| {name} | {entry['process']} | {describe(entry['process'], pdk_root)} | {entry['vdd']:g} | {entry['temp']:g} "
+                     f"| {passives} | {vddl} | {REASONS.get(name, '')} |")
+
+    past = []
+    lines += ["", "## Results", "", "A figure past the limit of its row is marked in bold."]
+    for step, runs, _ in results:
+        title = step.bench + (f", {step.samples} mismatch samples" if step.samples else "")
+        sweep = [name for name, _ in step.sweep]
+        lines += ["", f"### {title}", "", "| Corner | " + " | ".join(sweep + FIGURES[step.bench]) + " |", "|---" * (1 + len(sweep) + len(FIGURES[step.bench])) + "|"]
+        for run in runs:
+            marked = flags(run, config["spec"])
+            past += [f"{step.bench} at {run.label}: {words}" for words in marked]
+            cells = [f"{run.changes[name]:g}" for name in sweep]
+            for name in FIGURES[step.bench]:
+                text = _value(run.figures[name])
+                cells.append(f"**{text}**" if any(words.startswith(f"{name} ") for words in marked) else text)
+            lines.append(f"| {run.corner} | " + " | ".join(cells) + " |")
+        if step.bench == "stb":
+            worst = min(runs, key=lambda run: run.figures["pm_deg"][0])
+            lines += ["", f"The least phase margin is {worst.figures['pm_deg'][0]:.5g} degrees, at {worst.label}."]
+
+    lines += ["", "## Past a limit", ""]
+    lines += [f"- {words}" for words in past] or ["No figure is past the limit of its row."]
+
+    pins = [(run.figures["ibias_v"][0], run.corner) for step, runs, _ in results if step.bench == "dc" for run in runs]
+    if pins:
+        low, high = min(pins, key=lambda pin: pin[0]), max(pins, key=lambda pin: pin[0])
+        lines += ["", "## ibias pin", "",
+                  f"With 10 uA drawn, the ibias pin sits between {low[0]:.3f} V ({low[1]}) and {high[0]:.3f} V ({high[1]})",
+                  "over the corners of the limits and the crossings."]
+    return "\n".join(lines) + "\n", past
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--report", default="build/crossings/report.md")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("crossings: PDK_ROOT is not set", file=sys.stderr)
-        return 2
-    root = os.getcwd()
-    jobs = [(crossing, bench, params) for crossing, benches in PLAN.items() for bench, params in benches]
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    config = load(args.config)
+    results = []
+    try:
+        for step in PLAN:
+            command = step.command(args.config, args.jobs)
+            print("$ " + " ".join(command), flush=True)
+            done = subprocess.run(command, capture_output=True, text=True)
+            print(done.stdout + done.stderr, end="", flush=True)
+            # signoff exits 1 when a row misses its limit at a crossing, which the report marks.
+            if done.returncode not in (0, 1):
+                raise CrossingError(f"{' '.join(command)} exited {done.returncode}")
+            runs, schematic = parse(step, done.stdout)
+            results.append((step, runs, schematic))
+        text, past = report(results, config, pdk_root)
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
 
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(job, root, pdk_root, args.out), jobs))
-
-    failed = 0
-    lines = [
-        "# Runs at the corner crossings",
-        "",
-        "Generated by `make crossings` (sitbias/crossings.py) from the schematic netlists; do not edit by hand.",
-        "",
-        "| Crossing | Process, supply, temperature, passives, vddl | Why |",
-        "|---|---|---|",
-    ]
-    for name, (process, vdd, temp, passives, vddl, reason) in CROSSINGS.items():
-        lines.append(f"| {name} | {process}, {vdd} V, {temp} C, {passives}, {vddl} V | {reason} |")
-    lines += ["", "| Crossing | Testbench | Figures | Errors |", "|---|---|---|---|"]
-    for crossing, bench, params, figures, errors in results:
-        label = bench + "".join(f" {key}={value}" for key, value in params.items())
-        text = ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
-        if errors or not figures:
-            failed += 1
-        lines.append(f"| {crossing} | {label} | {text or 'none'} | {'; '.join(errors) or 'none'} |")
-    os.makedirs(os.path.dirname(args.report), exist_ok=True)
     with open(args.report, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if failed else 0
+        handle.write(text)
+    print(f"crossings: {args.report} written; {len(past)} figures past a limit")
+    return 0
 
 
 if __name__ == "__main__":

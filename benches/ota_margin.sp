@@ -1,0 +1,39 @@
+sitbias ota_margin: input pair's saturation margin at the lowest input
+.include ../cells/sitbias.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven en_drive 0 {vddl}
+ren en_drive en 1k
+vdac dac 0 0.1875
+rdac dac vin 2k
+xsink ibias 0 bench_sink
+xdut vdd 0 vddl en ibias vin out sitbias
+cload out 0 50p
+
+* Start the enable latch in its enabled state.
+.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
+
+* ngspice gives a PMOS its Vsd and Vsdsat as positive numbers here.
+.control
+save v(out) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.mirror) v(xdut.xcore.xota.out1)
++ @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
++ @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+op
+let inp_v = @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let inn_v = @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let margin_v = (inp_v + inn_v - abs(inp_v - inn_v)) / 2
+let tail_v = v(xdut.xcore.xota.tail)
+let mirror_v = v(xdut.xcore.xota.mirror)
+let out1_v = v(xdut.xcore.xota.out1)
+let out_v = v(out)
+echo "margin_v = $&margin_v"
+echo "inp_margin_v = $&inp_v"
+echo "inn_margin_v = $&inn_v"
+echo "tail_v = $&tail_v"
+echo "mirror_v = $&mirror_v"
+echo "out1_v = $&out1_v"
+echo "out_v = $&out_v"
+.endc
+.end

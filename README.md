@@ -13,7 +13,7 @@ g5v0d10v5 devices and res_high_po feedback resistors. It amplifies the 187.5 to 
  vin --(+)[ sitbias_ota ]--ncs--[ sitbias_diamond ]--+-- out --> probe, 50 pF
         (-)  PMOS pair, mirror,    p1 n1 followers   |
          |   Miller CS stage       n2 p2 output pair |
-         +------fb------[ sitbias_divider 7R : R ]---+
+         +------fb------[ sitbias_divider 14 : 2 ]---+
 ```
 
 The error amplifier has a PMOS input pair with an NMOS mirror load, followed by an NMOS common-source stage
@@ -21,7 +21,12 @@ with a cascoded PMOS load and a Miller capacitor. It drives a MOS diamond buffer
 the NMOS follower n1 set the gates of the NMOS output follower n2 and the PMOS output follower p2. Because n2
 is 8 copies of n1 and p2 is 8 copies of p1, with all four bodies tied to source, the output pair idles at 8
 times the follower current at any output level. n1 and n2 sit in their own p-wells in deep n-well. The
-resistive divider of eight equal res_high_po units closes the loop with a gain of 8.
+resistive divider of sixteen equal res_high_po half units, fourteen above fb and two below, closes the loop
+with a gain of 8.
+
+The diamond with its output pair and the divider are drawn, because their matching, wells and wiring set
+the gain, the idle current and the supply rejection. Every row is simulated with both blocks extracted. The
+OTA, bias and level shifter are still schematic.
 
 ## Ports
 
@@ -31,37 +36,51 @@ resistive divider of eight equal res_high_po units closes the loop with a gain o
 | vss | ground | 0 V | |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
-| ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.74 to 2.15 V with 10 uA over the corners and crossings, so the chip's sink must work down to 1.7 V; 0 V in power-down |
+| ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.63 to 2.36 V with 10 uA over the corners and crossings, so the chip's sink must work down to 1.6 V; 0 V in power-down |
 | vin | input | 187.5 to 375 mV | DAC ramp |
 | out | output | 1.5 to 3.0 V, -1 to +1 mA | probe electrode and 50 pF; returned to vss through the 160 kOhm divider in power-down |
 
 ## Results
 
 The table comes from spec/table.md of `signoff run signoff/sitbias.toml` (run of 2026-12-22 on this
-revision). Every figure is from the schematic netlists at tt, ss_hot, ss_cold and ff_cold, with junction areas
-and estimated wire loads, and with 30 mismatch samples at tt for the gain and offset rows. Nothing is drawn yet,
-so no figure comes from an extracted layout.
+revision). The diamond and the divider are simulated from their extracted layouts (capacitance only), and the
+OTA, bias block and level shifter from their schematics, with junction areas and estimated wire loads. Rows
+run at tt, ss_hot, ss_cold and ff_cold, with 30 mismatch samples at tt for the gain and offset rows.
 
-| Row | Limit | Worst, schematic | Where |
+| Row | Limit | Worst, extracted core | Where |
 |---|---|---|---|
-| Closed-loop gain | 7.92 to 8.08 V/V | 7.9996 V/V | tt |
-| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.987 to 8.013 V/V | tt |
-| Phase margin into 50 pF, out of 1.5, 2.25, 3.0 V | at least 50 deg | 85.5 deg | ss_hot, 3.0 V |
-| Closed-loop -3 dB bandwidth | at least 500 kHz | 658 kHz | ss_hot |
-| Ramp nonlinearity into the probe model | at most 10 mV | 0.008 mV | ff_cold |
-| Supply rejection at 10 kHz | at least 40 dB | 82.8 dB | ss_hot |
-| Supply step, 200 mV at 1 MHz | at most 20 mV | 9.9 mV | ss_hot |
-| Quiescent supply current | at most 1.2 mA | 0.711 mA | tt |
-| Sweep error into the probe model (tt alone) | at most 50 mV | 5.1 mV | tt |
-| Sweep error into the probe model | at most 50 mV | 6.8 mV | ss_hot |
-| Wake time to 1% | at most 20 us | 3.65 us | ss_cold, 4.5 V |
-| Output held off during power-up | at most 100 mV | 45.9 mV | ss_hot, 5.5 V |
+| Closed-loop gain | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot |
+| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.988 to 8.017 V/V | tt |
+| Phase margin into 50 pF, out of 1.5, 2.25, 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V |
+| Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot |
+| Ramp nonlinearity into the probe model | at most 10 mV | 0.013 mV | ss_hot |
+| Supply rejection at 10 kHz | at least 40 dB | 83.0 dB | ss_hot |
+| Supply step, 200 mV at 1 MHz | at most 20 mV | 9.4 mV | ss_hot |
+| Quiescent supply current | at most 1.2 mA | 0.712 mA | tt |
+| Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt |
+| Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot |
+| Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V |
+| Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V |
 | Model bandwidth against transistors | at most 10% | not measured | the model is not built yet |
-| Supply rejection at 1 MHz (stretch) | at least 30 dB | 34.7 dB | ss_hot |
-| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 7.1 mV | tt |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot |
+| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot |
 
-The stability testbench puts the loop crossover at 599 to 937 kHz with 28 dB of gain margin over the corners.
+The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
+the corners and the crossings (doc/crossings.md).
+
+Each drawn block also signs off alone, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS
+match and one row on its extracted netlist at the same four corners (runs of 2026-12-22):
+
+| Configuration | Row | Limit | Extracted | Cell |
+|---|---|---|---|---|
+| signoff/diamond.toml | diamond supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.542 to 0.571 mA | 139.5 x 81.5 um |
+| signoff/divider.toml | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 63.9 x 96.2 um |
+| signoff/divider.toml | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
+
+The diamond's row is its own: the output pair idles at 8 x 50 uA and the two followers draw 50 uA each, so a
+pair three times its size reads about 1.3 mA. The divider's 0.5% is its share of the 1% gain budget, and one
+unit's sigma is about 0.09%.
 
 ## Using the repository
 
@@ -73,20 +92,24 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the gm/ID tables and runs `signoff run` on every configuration in signoff/ |
+| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | installs the Python packages and runs the unit tests |
 
-`make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. CI runs `.ci/run`, which
-calls both and prints signoff/pending.
+`make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. `make layout` writes
+build/gds/CELL.gds for each drawn block, and `make pictures` remakes doc/sitbias_diamond.png and
+doc/sitbias_divider.png from them. CI runs `.ci/run`, which calls both set-up commands, prints signoff/pending
+and how long it took.
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and sitbias.spice, the top level that the testbenches include |
-| benches/ | ngspice testbenches, one for each row of the specification, wake_ncs, and the fixture (bias sink, probe model) |
+| layout/ | one gdstk script for each drawn block, and plot.py, which draws the layout pictures |
+| benches/ | ngspice testbenches, one for each row of the specification, the drawn blocks' own rows, ota_margin and wake_ncs, and the fixture (bias sink, probe model) |
 | sitbias/ | gm/ID table builder, raw-file reader, the nonlinearity fit and the crossing runs |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
+| crossings/ | the configuration of the corner crossings, which includes the driver's |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the crossing report and the layout pictures |
 
 ## Testbenches
 
@@ -98,24 +121,31 @@ output carries 50 pF. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) 
 | Testbench | Stimulus | Figures |
 |---|---|---|
 | dc | DC sweep of vin, no load | gain, offset_mv, ibias_v |
-| stb | loop broken at the divider's top by a Tian probe | pm_deg, crossover_khz, gain_margin_db |
+| stb | loop broken at the divider's top by a Tian probe, swept from 1 Hz | pm_deg, crossover_khz, gain_margin_db, loop_dc_db |
 | ac | closed-loop AC at 2.25 V | bw_khz, peaking_db |
-| inl | DC sweep of vin into the probe model, fitted by `python3 -m sitbias.inl` | inl_mv, and the diamond's margins at both ends |
+| inl | DC sweep of vin into the probe model, fitted by `python3 -m sitbias.inl` | inl_mv, and the diamond's headroom from labelled nets: sink Vds (v(pg)) and p2's Vsg at the bottom, the source's Vsd at the top |
 | psr | AC on vdd at 2.25 V | psrr_10k_db, psrr_1meg_db |
 | step | 200 mV, 1 MHz square wave on vdd | peak_mv |
 | func | power-up, idle at 2.25 V with the probe held at zero, then a 100 us ramp into the probe | iq_ma, idle_probe_ma, err_mv |
 | startup | vdd ramp, vddl 10 us later, en 20 us after that | off_mv, wake_us, peaks of out, n2's gate and pd |
+| diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm | supply_ma at out = 2.25 V |
+| divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
+| ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
 
 ## Runs outside CI
 
-Two make targets run what is too long or too far from the locked corners for CI. Their last results, from the
-schematic netlists on this revision:
-- `make offset300`: the dc testbench over 300 mismatch samples at tt. The input offset stays within -6.5 and
-  +6.5 mV at 3 sigma, and the gain within 7.981 and 8.018.
-- `make crossings`: the dc, psr, step, stb and startup testbenches at ss, -20 C with low passives and at ff,
-  85 C, 4.5 V with high passives, the startup testbench at sf, -20 C, 5.5 V with vddl of 1.62 V, and the
-  wake_ncs testbench, which starts with ncs at vdd in power-down, at ff_cold, ss_hot and that sf crossing.
-  Its report is doc/crossings.md. Every figure there meets its row's limit.
+Two make targets run what is too long or too far from the locked corners for CI. Their last results, with the
+diamond and divider extracted, on this revision:
+- `make offset300`: the dc testbench over 300 mismatch samples at tt. The input offset stays within -6.1 and
+  +6.1 mV at 3 sigma about the mean, and every sample's gain within 7.976 and 8.018.
+- `make crossings`: `signoff sim` on crossings/sitbias.toml, which includes the driver's configuration and adds
+  seven crossings named by what their devices do (for g5v0d10v5 the kit's sf is fast NMOS and slow PMOS, fs the
+  reverse): ss at -20 C and 4.5 V with low passives, ff at 85 C and 4.5 V with high passives, both skews at
+  4.5 V and 85 C and at 5.5 V and -20 C, and fs at -20 C, 5.5 V with vddl of 1.62 V for the level shifter's
+  hardest flip. Each runs dc, psr, step, stb, startup and ota_margin, with inl at the skews, ota_margin over 30
+  samples at fs, 4.5 V, 85 C, and the wake from ncs at vdd at ff_cold, ss_hot and the shifter's crossing. Its
+  report is doc/crossings.md. Every figure there meets its row's limit, and the OTA pair keeps at least
+  0.132 V of Vsd - Vdsat in the worst of the 30 samples.
 
 ## Design notes
 
@@ -126,6 +156,16 @@ schematic netlists on this revision:
 - bp is bypassed to vdd by 10 pF, thirty times its gate-drain load, because its tracking of vdd above the
   loop's crossover sets the supply-step peak (12.9 mV with 3 pF, 8.9 mV with 10 pF at tt).
 - The pfet_g5v0d10v5 model does not scale with width across its bins, so every PMOS current source is built
-  from repeated w=10 um units.
+  from repeated w=10 um units, and every drawn finger of a wide device is at least 20 um, inside the bin of its
+  schematic device.
+- In the diamond each well sits at its own potential: the source units' n-well at vdd, p1's at ng, p2's at out,
+  n1's p-well pocket at pg and n2's at out, both pockets in one deep n-well at vdd with its n-well ring, and the
+  sink and pulls in the substrate inside a vss tap ring. n1 is drawn as one n2 unit beside the n2 row, p1 as one
+  p2 unit beside the p2 row.
+- Extraction gives the pocket junctions only as linear capacitance, so the kit's pocket and deep n-well diodes
+  stand in sitbias_core at the areas and perimeters that layout/sitbias_diamond.py prints. pg is a port of the
+  diamond for that reason.
+- The divider is drawn in one row as dummy, seven upper, two lower, seven upper, dummy, so both legs share the
+  row's centroid. Links that meet a lower unit's head run in met2.
 
 doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.

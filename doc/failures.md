@@ -92,3 +92,47 @@ so it is set by how well the bias lines follow vdd there. bp carried 3 pF to vdd
 gate-drain and wire load to other nodes, so it lagged vdd by 3%. A 10 pF MIM capacitor on bp brings the step to
 8.9 mV at tt and 9.9 mV at ss_hot, and supply rejection at 1 MHz to 34.7 dB at its worst corner. A larger bpc
 capacitor gained less than 1 mV and was not kept.
+
+## OTA: input pair near triode with slow NMOS and fast PMOS, hot
+
+With slow NMOS and fast PMOS (the kit's fs), 4.5 V and 85 C, the pair kept 42 mV of Vsd - Vsdsat at the lowest
+input, and 26 mV in the worst of 30 mismatch samples, where the ramp nonlinearity reached 1.34 mV. The fast PMOS
+lowers the pair's Vsg while the slow NMOS raises the mirror's Vgs (0.96 V at gm/ID 8.5), and the wells on the
+tail give no body effect to make up for it. We raised the mirror's gm/ID and kept the CS stage at ten times its
+W/L. Figures are the worst over the four corners of the limits, with the diamond and divider extracted, and the
+margin is from the ota_margin testbench with 30 samples at that crossing (`make crossings`):
+
+| Try | Mirror, CS stage, Miller capacitor | Margin, worst of 30 (V) | psrr_10k (dB) | psrr_1meg (dB) | Supply step (mV) | Offset 3 sigma (mV) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| before | w=18 l=3, w=180 l=3, 38.5 um | 0.026 | 82.76 | 34.58 | 10.53 | 7.07 | 85.28 |
+| 1 | w=44 l=3, w=440 l=3, 38.5 um | 0.121 | 82.64 | 34.81 | 11.13 | 6.81 | 85.05 |
+| 2 | w=36 l=2, w=360 l=2, 38.5 um | 0.130 | 82.88 | 36.39 | 9.47 | 7.68 | 85.61 |
+| 3 | w=54 l=3, w=360 l=2, 38.3 um | 0.132 | 82.98 | 36.82 | 9.42 | 6.74 | 85.20 |
+
+The first try lost supply-step rejection, because the wider CS gate at L=3 loads out1. The second try's shorter
+devices recovered it, but the smaller mirror raised the offset, and the wider CS stage's Cgd lowered the bandwidth
+to 651 kHz. We kept the third: the mirror at L=3 holds the offset, the CS stage at L=2 holds the step, and a
+38.3 um Miller capacitor keeps the bandwidth at 663 kHz. The worst-sample nonlinearity at the skewed corner fell
+from 1.34 to 0.15 mV. Because the mirror and CS stage differ in L, their Vgs agree within 0.1 mV at tt but only
+within 8 mV at the skewed hot corner, which leaves up to 0.09 mV of systematic offset at the corners.
+
+## Diamond layout: wide fingers too far from a tap
+
+The first drawing tapped each n2, n1, p2 and p1 unit along one end only. Magic's rules for 5 V devices ask for
+every point of the diffusion to lie within 15 um of a tap of its own well, which 35 um (p2) and 28.75 um (n2)
+fingers tapped at one end do not meet. Each wide unit now has a tap strip up both sides as well, shared with
+its neighbour, so the 8 to 1 units still match in every drawn detail.
+
+## Diamond layout: the sink did not fit as two 40 um fingers
+
+n1's sink (w=80) drawn as two 40 um fingers ran into the out rail. It is four fingers of 20 um. That width is the
+edge between two model bins, so the bin was checked in ngspice: w of 19.99, 20 and 20.01 um give the same
+current within 0.05%, and w=40 gives exactly twice w=20.
+
+## Planted iq fault: no longer caught once the diamond was extracted
+
+The iq_24x fault added 16 more copies of n1 and p1 to the diamond's schematic only. Once every testbench simulated
+the extracted diamond, the schematic change no longer reached a simulation, and the fault check reported that iq
+did not move. The fault now builds the output pair three times too large in the schematic and in the drawing
+alike (24 fingers to a p2 unit and 6 to an n2 unit), so LVS still matches, and iq reads 1.60 mA against the
+1.2 mA limit (func testbench, tt, extracted diamond).
