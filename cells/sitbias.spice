@@ -19,7 +19,7 @@ xdivider sense fb vss sitbias_divider
 * that layout/sitbias_diamond.py prints, and pg is a port of the diamond for the n1 pocket.
 * The kit divides the diodes' series resistance by area, which leaves about 1e-12 ohm and a
 * node that ngspice cannot settle, so the area is kept near zero and the bottom capacitance
-* is folded into an equivalent perimeter at the usual reverse bias instead.
+* is folded into an equivalent perimeter, taken at each junction's reverse bias at tt.
 xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=247 $ 204.4 um2 and 75.7 um at 3.95 V reverse
 xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1253 $ 1281.9 um2 and 144.5 um at 2.75 V
 xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=260 $ 1798 um2 and 173.2 um at 5 V

@@ -309,7 +309,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("crossings: PDK_ROOT is not set", file=sys.stderr)
+        return 2
     config = load(args.config)
     results = []
     try:
