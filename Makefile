@@ -5,7 +5,7 @@ CORNER ?= tt
 
 LAYOUTS := sitbias_diamond sitbias_divider
 
-.PHONY: all deps tables layout pictures test sim signoff crossings offset300 clean
+.PHONY: all deps tables layout pictures test sim signoff crossings offset300 datasheet clean
 
 all: tables layout
 
@@ -28,6 +28,9 @@ build/gds/%.gds: layout/%.py build/deps.stamp
 
 pictures: layout
 	$(PYTHON) layout/plot.py
+
+datasheet: build/deps.stamp
+	$(PYTHON) -m sitbias.datasheet --run build/signoff/sitbias --out doc
 
 test: build/deps.stamp
 	$(PYTHON) -m pytest -q tests

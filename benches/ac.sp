@@ -27,5 +27,12 @@ let bw_khz = bw_hz / 1000
 let peaking_db = peak_db - gain_low_db
 echo "bw_khz = $&bw_khz"
 echo "peaking_db = $&peaking_db"
+
+* Curves for the datasheet
+let gain_db = db(v(out))
+let phase_deg = 180 / pi * cph(v(out))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain_db phase_deg
 .endc
 .end

@@ -22,5 +22,10 @@ let rejection = -db(v(out))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_1meg_db find rejection at=1meg
 meas ac psrr_worst_db min rejection
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt rejection
 .endc
 .end

@@ -20,7 +20,7 @@ cload out 0 50p
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
 
 .control
-save v(out)
+save v(out) v(vdd)
 tran 2n 7u 0 2n
 meas tran settled avg v(out) from=1.5u to=2u
 meas tran high max v(out) from=2u to=7u
@@ -30,5 +30,16 @@ let fall = settled - low
 let peak_mv = 500 * (rise + fall + abs(rise - fall))
 echo "peak_mv = $&peak_mv"
 echo "settled_v = $&settled"
+
+* Curves for the datasheet from 1.5 us on. The time scale is cut with them, so
+* that wr_singlescale writes a single time column.
+let first = floor(length(time) * mean(time lt 1.5u) + 0.5)
+let last = length(time) - 1
+let out = v(out)[first, last]
+let vdd = v(vdd)[first, last]
+let time = time[first, last]
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt out vdd
 .endc
 .end

@@ -132,10 +132,14 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        nfet_g5v0d10v5 in the level shifter, to which the kit gives negative
        thermal noise.
      - medium
-     - The model will integrate the output noise spectrum itself and print the
-       per-device contributions once. The model is not built yet.
-     - Not covered yet. The model and its command bench are listed in
-       signoff/pending.
+     - The model testbench runs .noise with one summary point, so ngspice
+       saves every device's density. The model sums and integrates them
+       itself, prints the largest contributions once, and leaves out only a
+       level shifter device whose density is negative or undefined; such a
+       density anywhere else voids the run. In the run of 2026-12-23 no
+       device went negative at the four corners, so nothing was left out.
+     - model testbench at every corner; unit tests of the integration with
+       known white and 1/f spectra and of the left-out and refused devices.
    * - L4
      - Extraction carries the deep n-well pocket junctions only as linear
        capacitance under diffusion and taps, about half of the kit's diode.

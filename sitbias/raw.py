@@ -34,3 +34,29 @@ def read_raw(path, traces):
         if wave.shape != axis.shape or not np.all(np.isfinite(wave)):
             raise RawFileError(f"{path}: trace {trace} is short or non-finite")
     return axis, waves
+
+
+def read_all(path, finite=True):
+    """Every trace of an ngspice raw file, real, with the sweep first.
+
+    finite=False lets traces other than the sweep hold NaN, for noise vectors that the kit
+    can leave undefined; the caller must then judge them.
+    """
+    if not os.path.isfile(path):
+        raise RawFileError(f"{path}: no such raw file")
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        waves = {name: np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex)) for name in names}
+    except Exception as error:
+        raise RawFileError(f"{path}: not a readable ngspice raw file ({error})") from error
+    if len(names) < 2 or waves[names[0]].size == 0:
+        raise RawFileError(f"{path}: no traces")
+    if not np.all(np.isfinite(waves[names[0]])):
+        raise RawFileError(f"{path}: non-finite sweep axis")
+    for name in names:
+        if waves[name].shape != waves[names[0]].shape:
+            raise RawFileError(f"{path}: trace {name} is short")
+        if finite and not np.all(np.isfinite(waves[name])):
+            raise RawFileError(f"{path}: trace {name} is non-finite")
+    return names, waves

@@ -1,0 +1,44 @@
+sitbias model: closed loop at 2.25 V into 50 pF, and a DC ramp into the probe
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/sitbias.spice
+.include @ROOT@/benches/fixture.spice
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven en_drive 0 {vddl}
+ren en_drive en 1k
+vdac dac 0 dc 0.28125 ac 1
+rdac dac vin 2k
+xsink ibias 0 bench_sink
+xdut vdd 0 vddl en ibias vin out sitbias
+cload out 0 50p
+vprobe_on factor 0 0
+xprobe out 0 factor bench_probe
+
+.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
+
+.control
+op
+echo "closed_out_v = $&v(out)"
+
+* OUTPUT NOISE
+* One summary point saves every device's contribution, which the model integrates
+* itself because the kit gives the fully-on level shifter switches negative noise.
+* It runs before any save, because a save list leaves the noise analysis no data.
+set sqrnoise
+noise v(out) vdac dec 10 10 100meg 1
+setplot noise1
+write noise.raw
+
+* TRANSISTOR RESPONSE
+save v(out)
+ac dec 20 1 1g
+write closed.raw v(out)
+
+* RAMP INTO THE PROBE
+alter vprobe_on dc = 1
+dc vdac 0.18625 0.37625 0.0025
+write ramp.raw v(out)
+.endc
+.end

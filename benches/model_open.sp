@@ -1,0 +1,50 @@
+sitbias model: loop broken at the divider's top, 2.25 V into 50 pF
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/sitbias.spice
+.include @ROOT@/benches/fixture.spice
+
+vdd vdd 0 dc {vdd} ac 0
+vddl vddl 0 {vddl}
+ven en_drive 0 {vddl}
+ren en_drive en 1k
+vdac dac 0 0.28125
+rdac dac vin 2k
+xsink ibias 0 bench_sink
+xdut vdd 0 vddl en ibias vin out sense sitbias_core
+cload out 0 50p
+
+* The loop is closed at DC through lbreak and open above about 1 mHz, so sense
+* carries only the injection and A(s) Hs(s) and Zo(s) share one operating point.
+lbreak out sense 1g
+cbreak sense drive 1
+vdrive drive 0 dc 0 ac 0
+itest 0 out dc 0 ac 0
+
+.nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
+
+.control
+save v(out) v(sense) v(vdd) v(xdut.fb)
+op
+print v(out) v(xdut.fb)
+echo "out_op_v = $&v(out)"
+echo "fb_op_v = $&v(xdut.fb)"
+
+* LOOP GAIN
+alter vdrive acmag = 1
+ac dec 20 1 1g
+write loop.raw v(out) v(sense)
+
+* SUPPLY PATH
+alter vdrive acmag = 0
+alter vdd acmag = 1
+ac dec 20 1 1g
+write supply.raw v(out) v(vdd)
+
+* OUTPUT IMPEDANCE
+alter vdd acmag = 0
+alter itest acmag = 1
+ac dec 20 1 1g
+write impedance.raw v(out)
+.endc
+.end

@@ -1,0 +1,212 @@
+"""The model's command bench: block runs at one corner, the model, and the transistors' closed loop."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from sitbias import model, probe
+from sitbias.inl import VIN_HIGH, VIN_LOW, endpoint_inl
+from sitbias.raw import RawFileError, read_raw, read_all
+
+DECKS = ("model_open", "model_closed")
+RIPPLE = 0.2                                   # V peak to peak on vdd
+RIPPLE_FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1meg": 1e6}
+NOISE_SEED = 1
+NGSPICE_ERROR = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*too many iterations)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# BLOCK RUNS
+
+def run_decks(folder, header, netlist, root):
+    for deck in DECKS:
+        with open(os.path.join(root, "benches", deck + ".sp")) as source:
+            text = source.read()
+        text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist).replace("@ROOT@", root)
+        path = os.path.join(folder, deck + ".sp")
+        with open(path, "w") as target:
+            target.write(text)
+
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=900)
+        log = result.stdout + result.stderr
+        with open(os.path.join(folder, deck + ".log"), "w") as target:
+            target.write(log)
+        errors = [line for line in log.splitlines() if NGSPICE_ERROR.match(line)]
+        if result.returncode != 0 or errors:
+            raise SimulationError(f"{deck}: ngspice exit {result.returncode}; " + "; ".join(errors[:3]))
+
+
+def printed(folder, deck, name):
+    with open(os.path.join(folder, deck + ".log")) as log:
+        for line in log:
+            match = re.match(rf"^{name} = (\S+)$", line.strip())
+            if match:
+                return float(match.group(1))
+    raise SimulationError(f"{deck}: {name} was not printed")
+
+
+def build_loop(folder):
+    """Model parameters from the broken loop and the operating point."""
+    out = printed(folder, "model_open", "out_op_v")
+    beta = printed(folder, "model_open", "fb_op_v") / out
+
+    frequency, waves = read_raw(os.path.join(folder, "loop.raw"), ["v(out)", "v(sense)"])
+    loop_gain = -waves["v(out)"] / waves["v(sense)"]
+    a0, p1, p2, crossover = model.fit_open_loop(frequency, loop_gain, beta)
+
+    supply_frequency, supply = read_raw(os.path.join(folder, "supply.raw"), ["v(out)", "v(vdd)"])
+    impedance_frequency, impedance = read_raw(os.path.join(folder, "impedance.raw"), ["v(out)"])
+    ro = float(np.abs(impedance["v(out)"][0]))
+
+    closed_out = printed(folder, "model_closed", "closed_out_v")
+    loop = model.Loop(a0=a0, p1=p1, p2=p2, beta=beta, ro=ro,
+                      supply_frequency=supply_frequency,
+                      supply_open=supply["v(out)"] / supply["v(vdd)"])
+    loop.offset = closed_out / loop.dc_gain - 0.28125
+    return loop, crossover
+
+
+# SWEEPS INTO THE PROBE
+
+def te_errors(loop, ramp_residual, noise_frequency, noise_density):
+    """Te error (%) of a 10 ms sweep for each disturbance alone, and for all of them together."""
+    time, intended = probe.ramp()
+    vin = intended / 8
+    errors = {}
+    ripples = {}
+    for label, frequency in RIPPLE_FREQUENCIES.items():
+        transfer = loop.supply_transfer(frequency)
+        ripple = 0.5 * RIPPLE * np.abs(transfer) * np.sin(2 * np.pi * frequency * time + np.angle(transfer))
+        ripples[label] = ripple
+        errors[f"ripple_{label}"] = probe.te_error_pct(intended, intended + ripple)
+
+    nonlinearity = np.interp(vin, ramp_residual[0], ramp_residual[1])
+    errors["nonlinearity"] = probe.te_error_pct(intended, intended + nonlinearity)
+
+    rate = 1 / (time[1] - time[0])
+    noise = probe.shaped_noise(noise_frequency, noise_density, rate, time.size, NOISE_SEED)
+    errors["noise"] = probe.te_error_pct(intended, intended + noise)
+
+    errors["gain_offset"] = probe.te_error_pct(intended, loop.output(vin))
+    worst = max(ripples, key=lambda label: np.std(ripples[label]))
+    errors["all"] = probe.te_error_pct(intended, loop.output(vin) + nonlinearity + noise + ripples[worst])
+    return errors
+
+
+def ramp_residual(folder):
+    """Deviation of the transistors' DC ramp into the probe from its end-point line, against vin."""
+    vin, waves = read_raw(os.path.join(folder, "ramp.raw"), ["v(out)"])
+    out = np.real(waves["v(out)"])
+    inside = (vin >= VIN_LOW - 1e-9) & (vin <= VIN_HIGH + 1e-9)
+    low, high = np.interp(VIN_LOW, vin, out), np.interp(VIN_HIGH, vin, out)
+    line = low + (high - low) * (vin - VIN_LOW) / (VIN_HIGH - VIN_LOW)
+    worst, peak = endpoint_inl(vin, out)
+    return (vin[inside], (out - line)[inside]), peak
+
+
+# MAIN
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+
+    try:
+        run_decks(folder, header, netlist, root)
+        loop, crossover = build_loop(folder)
+
+        frequency, closed = read_raw(os.path.join(folder, "closed.raw"), ["v(out)"])
+        transistor_bw = model.bandwidth_of(frequency, closed["v(out)"])
+        model_bw = loop.bandwidth()
+
+        names, noise = read_all(os.path.join(folder, "noise.raw"), finite=False)
+        noise_frequency = noise[names[0]]
+        devices = model.device_densities(names, noise)
+        transistor_gain = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(closed["v(out)"]))))
+        density, dropped = model.output_noise(noise_frequency, devices, transistor_gain, loop)
+
+        residual, inl = ramp_residual(folder)
+        errors = te_errors(loop, residual, noise_frequency, density)
+    except (SimulationError, RawFileError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # NOISE CONTRIBUTIONS
+    # Integrated here from each device's spectrum and printed once, never ngspice's total.
+    gain_ratio = np.abs(loop.closed_loop(noise_frequency)) ** 2 / transistor_gain ** 2
+    shares = {device: model.integrate_density(noise_frequency, density_of * gain_ratio)
+              for device, density_of in devices.items() if device not in dropped}
+    total = sum(shares.values())
+    print("model noise contributions at the output, 10 Hz to 100 MHz:")
+    for device in sorted(shares, key=shares.get, reverse=True)[:12]:
+        print(f"  {device}: {np.sqrt(shares[device]) * 1e6:.2f} uV rms, {100 * shares[device] / total:.1f}% of the power")
+    for device, integral in dropped.items():
+        print(f"  {device}: left out, the kit gives it negative noise (signed integral {integral:.3g} V^2)")
+
+    figures = {
+        "bw_err_pct": 100 * abs(model_bw / transistor_bw - 1),
+        "bw_model_khz": model_bw / 1e3,
+        "bw_transistor_khz": transistor_bw / 1e3,
+        "a0_db": 20 * np.log10(loop.a0),
+        "p1_hz": loop.p1,
+        "p2_mhz": loop.p2 / 1e6,
+        "crossover_khz": crossover / 1e3,
+        "beta": loop.beta,
+        "ro_ohm": loop.ro,
+        "gain": loop.dc_gain,
+        "offset_mv": loop.offset * 1e3,
+        "psrr_10k_db": -20 * np.log10(np.abs(loop.supply_transfer(1e4))),
+        "psrr_100k_db": -20 * np.log10(np.abs(loop.supply_transfer(1e5))),
+        "psrr_1meg_db": -20 * np.log10(np.abs(loop.supply_transfer(1e6))),
+        "zout_1meg_ohm": float(np.abs(loop.output_impedance(1e6))),
+        "noise_uv": np.sqrt(model.integrate_density(noise_frequency, density)) * 1e6,
+        "inl_mv": inl * 1e3,
+    }
+    figures.update({f"te_err_{label}_pct": value for label, value in errors.items()})
+    ripple_errors = [errors[f"ripple_{label}"] for label in RIPPLE_FREQUENCIES]
+    figures["te_err_ripple_worst_pct"] = max(ripple_errors, key=abs)
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+
+    write_curves(folder, loop, frequency, closed["v(out)"], noise_frequency, density, errors)
+    return 0
+
+
+def write_curves(folder, loop, frequency, closed, noise_frequency, density, errors):
+    """model.json, the curves that the datasheet's plots read."""
+    axis = np.logspace(1, 8, 141)
+    transistor = np.exp(np.interp(np.log(axis), np.log(frequency), np.log(np.abs(closed))))
+    step_time, step_out = model.current_step(loop, 1e-3)
+    curves = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "frequency_hz": axis.tolist(),
+        "closed_loop_db": (20 * np.log10(np.abs(loop.closed_loop(axis)))).tolist(),
+        "transistor_db": (20 * np.log10(transistor)).tolist(),
+        "supply_db": (20 * np.log10(np.abs(loop.supply_transfer(axis)))).tolist(),
+        "zout_ohm": np.abs(loop.output_impedance(axis)).tolist(),
+        "noise_v_per_rthz": np.sqrt(np.interp(np.log(axis), np.log(noise_frequency), density)).tolist(),
+        "step_time_s": step_time.tolist(),
+        "step_out_mv": (step_out * 1e3).tolist(),
+        "te_errors_pct": errors,
+    }
+    with open(os.path.join(folder, "model.json"), "w") as target:
+        json.dump(curves, target)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

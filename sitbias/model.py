@@ -1,0 +1,195 @@
+"""Small-signal model of the sitbias loop with the probe on its output."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import signal
+
+CLOAD = 50e-12
+
+
+# LOOP
+
+@dataclass
+class Loop:
+    a0: float                      # open-loop DC gain, V/V
+    p1: float                      # dominant pole, Hz
+    p2: float                      # non-dominant pole, Hz
+    beta: float                    # divider, v(fb)/v(out)
+    ro: float                      # open-loop output resistance, ohm
+    offset: float = 0.0            # input-referred, V
+    cload: float = CLOAD
+    supply_frequency: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e9]))
+    supply_open: np.ndarray = field(default_factory=lambda: np.zeros(2, dtype=complex))  # Hs(f), out/vdd with the loop open
+
+    def open_loop(self, frequency):
+        s = 1j * np.asarray(frequency, dtype=float)
+        return self.a0 / ((1 + s / self.p1) * (1 + s / self.p2))
+
+    def loop_gain(self, frequency):
+        return self.beta * self.open_loop(frequency)
+
+    def closed_loop(self, frequency):
+        return self.open_loop(frequency) / (1 + self.loop_gain(frequency))
+
+    def supply_path(self, frequency):
+        """Hs(f), interpolated in magnitude and phase on a log frequency axis."""
+        frequency = np.asarray(frequency, dtype=float)
+        axis = np.log(self.supply_frequency)
+        magnitude = np.interp(np.log(frequency), axis, np.log(np.abs(self.supply_open)))
+        phase = np.interp(np.log(frequency), axis, np.unwrap(np.angle(self.supply_open)))
+        return np.exp(magnitude + 1j * phase)
+
+    def supply_transfer(self, frequency):
+        return self.supply_path(frequency) / (1 + self.loop_gain(frequency))
+
+    def output_impedance(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        open_impedance = self.ro / (1 + s * self.ro * self.cload)
+        return open_impedance / (1 + self.loop_gain(frequency))
+
+    @property
+    def dc_gain(self):
+        return self.a0 / (1 + self.beta * self.a0)
+
+    def bandwidth(self):
+        """Closed-loop -3 dB frequency, found by bisection on a log axis."""
+        target = self.dc_gain / np.sqrt(2)
+        low, high = 1e-3 * self.p1, 1e3 * self.p2 * (1 + self.beta * self.a0)
+        if abs(self.closed_loop(high)) >= target:
+            raise ValueError("closed loop does not fall 3 dB below its DC gain")
+        for _ in range(200):
+            middle = np.sqrt(low * high)
+            if abs(self.closed_loop(middle)) >= target:
+                low = middle
+            else:
+                high = middle
+        return float(np.sqrt(low * high))
+
+    def output(self, vin):
+        """Closed-loop DC output for a DAC voltage, with the offset at the input."""
+        return self.dc_gain * (np.asarray(vin) + self.offset)
+
+
+# PARAMETERS FROM THE BROKEN LOOP
+
+def fit_open_loop(frequency, loop_gain, beta):
+    """A0, p1 and p2 of a two-pole A(s) from a loop gain beta A(jf) measured through the break.
+
+    A0 is read at the lowest frequency and p1 where A falls 3 dB below it. p2 is the single pole that
+    gives the measured phase at the loop's crossover, so the model's closed loop meets the
+    transistors' where it matters for the bandwidth.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 10 or not np.all(np.isfinite(loop_gain)):
+        raise ValueError("loop gain is short or non-finite")
+    gain = np.abs(loop_gain) / beta
+
+    # The lowest point already sits a little down the dominant pole, so A0 and p1 are
+    # refined together.
+    a0 = gain[0]
+    for _ in range(4):
+        below = np.nonzero(gain < a0 / np.sqrt(2))[0]
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("open-loop gain never falls 3 dB inside the sweep")
+        p1 = log_crossing(frequency, gain, a0 / np.sqrt(2), below[0])
+        a0 = gain[0] * np.hypot(1, frequency[0] / p1)
+
+    under = np.nonzero(np.abs(loop_gain) < 1)[0]
+    if under.size == 0 or under[0] == 0:
+        raise ValueError("loop gain never crosses unity inside the sweep")
+    crossover = log_crossing(frequency, np.abs(loop_gain), 1.0, under[0])
+    phase = np.interp(np.log(crossover), np.log(frequency), np.unwrap(np.angle(loop_gain)))
+    excess = -phase - np.arctan(crossover / p1)
+    if not 0 < excess < np.pi / 2:
+        raise ValueError(f"phase at crossover ({np.degrees(phase):.1f} deg) fits no second pole")
+    p2 = crossover / np.tan(excess)
+    return float(a0), float(p1), float(p2), float(crossover)
+
+
+def log_crossing(frequency, magnitude, level, index):
+    """Frequency where magnitude falls through level between points index - 1 and index."""
+    f1, f2 = np.log(frequency[index - 1]), np.log(frequency[index])
+    m1, m2 = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    return float(np.exp(f1 + (np.log(level) - m1) * (f2 - f1) / (m2 - m1)))
+
+
+def bandwidth_of(frequency, response):
+    """-3 dB frequency of a measured closed-loop response against its lowest-frequency gain."""
+    magnitude = np.abs(np.asarray(response))
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("response never falls 3 dB inside the sweep")
+    return log_crossing(np.asarray(frequency, dtype=float), magnitude, magnitude[0] / np.sqrt(2), below[0])
+
+
+# NOISE
+
+def integrate_density(frequency, density):
+    """Integral of a one-sided density over frequency, exact for power-law segments."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("density is negative or non-finite")
+    total = 0.0
+    for f1, f2, s1, s2 in zip(frequency[:-1], frequency[1:], density[:-1], density[1:]):
+        if s1 == 0 or s2 == 0:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        exponent = np.log(s2 / s1) / np.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * np.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return float(total)
+
+
+def device_densities(names, waves):
+    """Each device's output noise density (V^2/Hz), from ngspice's per-generator vectors.
+
+    A device's total is the vector whose name heads its generators (onoise.DEVICE.id and so on).
+    """
+    devices = {}
+    for name in names:
+        if not name.startswith("onoise.") or name == "onoise_spectrum":
+            continue
+        if any(other.startswith(name + ".") for other in names):
+            devices[name[len("onoise."):]] = np.real(np.asarray(waves[name], dtype=float))
+    if not devices:
+        raise ValueError("noise results carry no per-device contributions")
+    return devices
+
+
+def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift.",)):
+    """Model output noise density: the input-referred density times |G|^2.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative (or undefined) thermal noise. Such a
+    device is left out and returned with its signed integral, but only inside the blocks named
+    in may_drop, the level shifter's switches. Anywhere else it voids the run.
+    """
+    kept = np.zeros_like(np.asarray(frequency, dtype=float))
+    dropped = {}
+    for device, density in devices.items():
+        if np.all(np.isfinite(density)) and np.all(density >= 0):
+            kept += density
+        elif any(block in device for block in may_drop):
+            dropped[device] = float(np.trapezoid(np.nan_to_num(density), frequency))
+        else:
+            raise ValueError(f"{device}: negative or non-finite noise density")
+    input_density = kept / np.abs(transistor_gain) ** 2
+    return input_density * np.abs(loop.closed_loop(frequency)) ** 2, dropped
+
+
+# PROBE-CURRENT STEP
+
+def current_step(loop, current, duration=5e-6, points=501):
+    """Output deviation after the probe starts drawing a current step, from Zo(s) / (1 + beta A(s))."""
+    w1, w2 = 2 * np.pi * loop.p1, 2 * np.pi * loop.p2
+    poles = np.array([1 / (w1 * w2), 1 / w1 + 1 / w2, 1.0])
+    numerator = loop.ro * poles
+    closed = poles + np.array([0.0, 0.0, loop.beta * loop.a0])
+    denominator = np.polymul([loop.ro * loop.cload, 1.0], closed)
+    time = np.linspace(0, duration, points)
+    time, response = signal.step(signal.lti(numerator, denominator), T=time)
+    return time, -current * response

@@ -26,7 +26,12 @@ with a gain of 8.
 
 The diamond with its output pair and the divider are drawn, because their matching, wells and wiring set
 the gain, the idle current and the supply rejection. Every row is simulated with both blocks extracted. The
-OTA, bias and level shifter are still schematic.
+OTA, bias and level shifter are schematic.
+
+A Python model of the loop (sitbias/model.py) takes its parameters from block runs at each corner and agrees
+with the transistors' closed-loop bandwidth within 0.7%. It runs full 10 ms sweeps into the probe model and
+reports how supply ripple, ramp nonlinearity and noise move the fitted electron temperature. doc/datasheet.md
+is the product's datasheet.
 
 ## Ports
 
@@ -42,29 +47,33 @@ OTA, bias and level shifter are still schematic.
 
 ## Results
 
-The table comes from spec/table.md of `signoff run signoff/sitbias.toml` (run of 2026-12-22 on this
-revision). The diamond and the divider are simulated from their extracted layouts (capacitance only), and the
-OTA, bias block and level shifter from their schematics, with junction areas and estimated wire loads. Rows
-run at tt, ss_hot, ss_cold and ff_cold, with 30 mismatch samples at tt for the gain and offset rows.
+The table comes from spec/table.md of `signoff run signoff/sitbias.toml` (run of 2026-12-23 on this
+revision, SIGNOFF PASS). In the rows marked "extracted core" the diamond and the divider are simulated from
+their extracted layouts (capacitance only), and the OTA, bias block and level shifter from their schematics,
+with junction areas and estimated wire loads. Rows marked "model" come from sitbias/model.py, whose parameters
+the model testbench takes from block runs with the same netlists. Rows run at tt, ss_hot, ss_cold and ff_cold,
+with 30 mismatch samples at tt for the gain and offset rows.
 
-| Row | Limit | Worst, extracted core | Where |
-|---|---|---|---|
-| Closed-loop gain | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot |
-| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.988 to 8.017 V/V | tt |
-| Phase margin into 50 pF, out of 1.5, 2.25, 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V |
-| Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot |
-| Ramp nonlinearity into the probe model | at most 10 mV | 0.013 mV | ss_hot |
-| Supply rejection at 10 kHz | at least 40 dB | 83.0 dB | ss_hot |
-| Supply step, 200 mV at 1 MHz | at most 20 mV | 9.4 mV | ss_hot |
-| Quiescent supply current | at most 1.2 mA | 0.712 mA | tt |
-| Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt |
-| Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot |
-| Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V |
-| Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V |
-| Model bandwidth against transistors | at most 10% | not measured | the model is not built yet |
-| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot |
-| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt |
-| ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Closed-loop gain | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | extracted core |
+| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.988 to 8.017 V/V | tt | extracted core |
+| Phase margin into 50 pF, out of 1.5, 2.25, 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V | extracted core |
+| Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot | extracted core |
+| Ramp nonlinearity into the probe model | at most 10 mV | 0.013 mV | ss_hot | extracted core |
+| Supply rejection at 10 kHz | at least 40 dB | 83.0 dB | ss_hot | extracted core |
+| Supply step, 200 mV at 1 MHz | at most 20 mV | 9.4 mV | ss_hot | extracted core |
+| Quiescent supply current | at most 1.2 mA | 0.712 mA | tt | extracted core |
+| Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt | extracted core |
+| Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
+| Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V | extracted core |
+| Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V | extracted core |
+| Model bandwidth against transistors | at most 10% | 0.65% | ss_cold | model and extracted core |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot | extracted core |
+| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt | extracted core |
+| ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
+| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
+| Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
 
 The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
 the corners and the crossings (doc/crossings.md).
@@ -82,10 +91,22 @@ The diamond's row is its own: the output pair idles at 8 x 50 uA and the two fol
 pair three times its size reads about 1.3 mA. The divider's 0.5% is its share of the 1% gain budget, and one
 unit's sigma is about 0.09%.
 
+## Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each must fail its row
+(`signoff run` of 2026-12-23 and, for the divider, of 2026-12-22):
+
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| iq_24x | the output pair built three times too large, in the schematic and the drawing | iq | 1.60 mA at tt |
+| model_bp_to_vss | bp's 10 pF bypass capacitor returned to vss instead of vdd | model_psrr_1meg | 6.5 to 11.6 dB over the corners |
+| divider_fb_tap | the fb tap drawn one unit along the row | LVS of the divider | the ratio falls to 1.6 |
+
 ## Using the repository
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, the
-sky130A PDK under $PDK_ROOT and Python 3.11. Only a last line of SIGNOFF PASS is signed off. While rows or
+sky130A PDK under $PDK_ROOT and Python 3.11. `make deps` installs the Python packages of requirements.txt;
+PlasmaPy 2025.8.0 is among them only for a unit test that checks the model's swept-probe analysis. Only a last line of SIGNOFF PASS is signed off. While rows or
 parts of the specification are still open they are listed in signoff/pending, and a run ends SIGNOFF OPEN.
 
 On a fresh machine these two commands do all the set-up:
@@ -97,19 +118,20 @@ On a fresh machine these two commands do all the set-up:
 
 `make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. `make layout` writes
 build/gds/CELL.gds for each drawn block, and `make pictures` remakes doc/sitbias_diamond.png and
-doc/sitbias_divider.png from them. CI runs `.ci/run`, which calls both set-up commands, prints signoff/pending
-and how long it took.
+doc/sitbias_divider.png from them. `make datasheet` remakes the datasheet's plots (doc/datasheet_*.png) from
+the folders of the last `make signoff`. CI runs `.ci/run`, which calls both set-up commands, remakes the
+datasheet's plots to check that the run left every curve they need, prints signoff/pending and how long it took.
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and sitbias.spice, the top level that the testbenches include |
 | layout/ | one gdstk script for each drawn block, and plot.py, which draws the layout pictures |
 | benches/ | ngspice testbenches, one for each row of the specification, the drawn blocks' own rows, ota_margin and wake_ncs, and the fixture (bias sink, probe model) |
-| sitbias/ | gm/ID table builder, raw-file reader, the nonlinearity fit and the crossing runs |
+| sitbias/ | gm/ID table builder, raw-file reader, the nonlinearity fit, the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
 | signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
 | crossings/ | the configuration of the corner crossings, which includes the driver's |
-| tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design failures, the crossing report and the layout pictures |
+| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, divider_fb_tap) |
+| doc/ | the datasheet and its plots, design review, design failures, the crossing report and the layout pictures |
 
 ## Testbenches
 
@@ -131,6 +153,7 @@ output carries 50 pF. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) 
 | diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm | supply_ma at out = 2.25 V |
 | divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
 | ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
+| model | command `python3 -m sitbias.blockruns`: model_open.sp breaks the loop at the divider's top (1 GH to out, 1 F to the injection) for the loop gain, the supply path and the output impedance; model_closed.sp runs the closed loop's AC, .noise and a DC ramp into the probe; then the model and its 10 ms sweeps | bw_err_pct, the model's parameters, psrr_1meg_db, noise_uv, and te_err_*_pct for ripple at 10 kHz, 100 kHz and 1 MHz, nonlinearity, noise, gain and offset, and all together |
 
 ## Runs outside CI
 

@@ -1,0 +1,186 @@
+# sitbias datasheet
+
+sitbias drives the electrode of a Langmuir probe on a plasma-diagnostic sensor chip. It takes the 187.5 to
+375 mV ramp of the chip's 1.8 V DAC, multiplies it by 8 and sweeps the probe from 1.5 to 3.0 V while the plasma
+draws between -1 and +1 mA. It runs from the chip's 5 V rail, which it shares with the logic, so supply
+rejection is its main figure. The IP is built in SKY130 with g5v0d10v5 devices and res_high_po resistors.
+
+The error amplifier has a PMOS input pair with an NMOS mirror load and a Miller-compensated NMOS common-source
+stage. It drives a MOS diamond buffer whose output pair (n2 and p2, eight copies of the followers n1 and p1,
+bodies tied to source) idles at 8 x 50 uA at any output level. A divider of sixteen equal res_high_po units,
+fourteen above fb and two below, closes the loop. A cross-coupled 1.8 V to 5 V level shifter powers the driver
+down and returns the output to vss through the divider.
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd | supply | 4.5 to 5.5 V | shared with the chip's logic |
+| vss | ground | 0 V | |
+| vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
+| en | input | 0 or vddl | high drives the probe, low powers down |
+| ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.63 to 2.36 V over the corners and crossings, so the chip's sink must work down to 1.6 V; 0 V in power-down |
+| vin | input | 187.5 to 375 mV | DAC ramp |
+| out | output | 1.5 to 3.0 V, -1 to +1 mA | probe electrode and 50 pF; returned to vss through 160 kOhm in power-down |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| vdd | 4.5 to 5.5 V |
+| vddl | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Load | 50 pF and the probe, -1 to +1 mA |
+| Bias | 10 uA drawn from ibias by the chip's sink |
+
+The rows are judged at tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C), ss_cold (4.5 V, -20 C) and ff_cold (5.5 V,
+-20 C), with res and cap at the process's side, and 30 mismatch samples at tt for the gain and offset rows.
+
+## Results
+
+The figures come from `signoff run signoff/sitbias.toml` of 2026-12-23, which ended SIGNOFF PASS. In every
+transistor row the diamond and the divider are simulated from their extracted layouts (capacitance only), and
+the OTA, bias block and level shifter from their schematics with junction areas and estimated wire loads; the
+table calls this source "extracted core". Model rows come from sitbias/model.py, with its parameters taken
+from block runs at the same corner (see Model below).
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Closed-loop gain | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | extracted core |
+| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.988 to 8.017 V/V | tt | extracted core |
+| Phase margin into 50 pF, out of 1.5, 2.25 and 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V | extracted core |
+| Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot | extracted core |
+| Ramp nonlinearity into the probe model | at most 10 mV | 0.013 mV | ss_hot | extracted core |
+| Supply rejection at 10 kHz | at least 40 dB | 83.0 dB | ss_hot | extracted core |
+| Supply step, 200 mV at 1 MHz with 10 ns edges | at most 20 mV | 9.4 mV | ss_hot | extracted core |
+| Quiescent supply current | at most 1.2 mA | 0.712 mA | tt | extracted core |
+| Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt | extracted core |
+| Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
+| Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V | extracted core |
+| Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V | extracted core |
+| Model bandwidth against the transistors | at most 10% | 0.65% | ss_cold | model and extracted core |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot | extracted core |
+| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt | extracted core |
+| ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
+| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
+| Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
+
+Each drawn block also signs off alone, with zero DRC errors, an LVS match and one row on its extracted netlist
+at the same corners (`signoff run` of signoff/diamond.toml and signoff/divider.toml, 2026-12-22):
+
+| Block | Row | Limit | Extracted | Cell |
+|---|---|---|---|---|
+| sitbias_diamond | supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.542 to 0.571 mA | 139.5 x 81.5 um |
+| sitbias_divider | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 63.9 x 96.2 um |
+| sitbias_divider | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
+
+## Closed-loop response
+
+![Closed-loop gain and phase at 2.25 V into 50 pF](datasheet_response.png)
+
+The closed loop is flat to within 0.1 dB up to 100 kHz and falls 3 dB at 663 kHz (ss_hot) to 1.01 MHz
+(ff_cold), with no peaking. The dashed curves are the model's two-pole loop. It meets the transistors within
+0.7% at the -3 dB point and falls faster than they do above about 3 MHz.
+
+## Supply rejection
+
+![Supply rejection against frequency](datasheet_psr.png)
+
+Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does, and flattens between
+about 32 and 38 dB from 1 to 10 MHz. The supply-step figure below shows the same path in the time domain.
+
+![Output for a 200 mV, 1 MHz square wave on vdd](datasheet_step.png)
+
+## Output impedance and probe-current step
+
+![Closed-loop output impedance and the response to a probe-current step](datasheet_zout.png)
+
+The open-loop output resistance of the diamond is 65 to 90 Ohm. The loop divides it by 1 + beta A, so the
+closed-loop output impedance is a few milliohms at low frequency and rises at 20 dB a decade to the open-loop
+value near the loop's crossover. A 1 mA step of probe current therefore pulls the output by up to 87 mV
+(ss_hot) within a few nanoseconds, and the loop restores it with a time constant of about 0.25 us. A swept
+probe changes its current over milliseconds, so this error does not reach the fitted curve. Both curves are
+the model's.
+
+## Output noise
+
+![Output noise density](datasheet_noise.png)
+
+The output noise is the model's: the density that ngspice's .noise gives each device, referred to the input
+through the transistors' own closed-loop gain and multiplied by |G| of the model. It is integrated in Python,
+because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise and ngspice's integrated total cannot
+be trusted with the level shifter's switches in the circuit. From 10 Hz to 100 MHz it is 232 to 257 uV rms.
+The OTA's mirror devices carry about three quarters of the power and the input pair a fifth. The density
+is 1/f below about 10 kHz, but most of the integrated power lies in the flat part between 10 kHz and the
+loop's bandwidth.
+
+## Model
+
+The model is a small-signal description of the loop with the probe on its output:
+- A(s) = A0 / ((1 + s/p1)(1 + s/p2)) and the divider's beta give the closed loop G(s) = A / (1 + beta A).
+- The supply path Hs(s), taken through the same break with the loop open at its DC bias, reaches the output
+  as Hs / (1 + beta A).
+- The open-loop output resistance Ro, with the 50 pF, divided by 1 + beta A, turns the probe current into a
+  voltage error.
+- Gain error and offset come from the closed-loop DC transfer and a DC run.
+
+Its parameters are taken at each corner by the model bench, which breaks the loop at the divider's top (a
+1 GH inductor closes it at DC) and runs the loop gain, the supply path and the output impedance through that
+break, then the closed loop at 2.25 V for the operating point, the transistors' response, the .noise run and a
+DC ramp into the probe. A0 is read at 1 Hz, p1 where A falls 3 dB, and p2 is the single pole that gives the
+measured phase at the loop's crossover.
+
+| Corner | A0 (dB) | p1 (Hz) | p2 (MHz) | Ro (Ohm) | Model bandwidth (kHz) | Transistors (kHz) | Error |
+|---|---|---|---|---|---|---|---|
+| tt | 106.2 | 29.4 | 9.14 | 75.9 | 812.0 | 815.6 | 0.45% |
+| ss_hot | 104.5 | 28.9 | 7.23 | 89.8 | 660.5 | 663.3 | 0.43% |
+| ss_cold | 107.7 | 24.2 | 8.80 | 68.4 | 797.0 | 802.2 | 0.65% |
+| ff_cold | 107.3 | 31.9 | 11.62 | 65.1 | 1007.9 | 1011.2 | 0.33% |
+
+### Electron temperature from a swept probe
+
+The model runs full 10 ms sweeps from 1.5 to 3.0 V, sampled at 20 MS/s, into the probe model
+(Iis = 1 mA, Ies = 2 mA, Vp = 3.0 V, Te = 0.25 V). The analysis fits the electron temperature as a user's
+swept-probe analysis does, against the commanded voltage 8 vin: the ion saturation current from an
+exponential-plus-constant fit below the knee, the floating potential where the current crosses zero, and Te
+from the slope of ln(I + Iis) between Vf - 2 Te and Vp - Te/2. Each disturbance is applied alone:
+- supply ripple of 200 mV peak to peak at 10 kHz, 100 kHz or 1 MHz, through Hs / (1 + beta A);
+- the ramp nonlinearity that the transistors show in a DC ramp into the probe, against its end-point line;
+- output noise, as a sequence of fixed seed shaped by the model's noise density;
+- the closed-loop gain error and offset;
+- and all of them together, with the ripple at the frequency that gets through most.
+
+All errors below come from the model (signoff run of 2026-12-23), in percent of 0.25 V:
+
+| Corner | Ripple 10 kHz | Ripple 100 kHz | Ripple 1 MHz | Nonlinearity | Noise | Gain and offset | All |
+|---|---|---|---|---|---|---|---|
+| tt | 0.000002 | 0.000014 | 0.00038 | -0.00035 | 0.0129 | 0.0038 | 0.0168 |
+| ss_hot | 0.000003 | 0.000019 | 0.00036 | -0.0018 | 0.0102 | 0.0047 | 0.0161 |
+| ss_cold | 0.000002 | 0.000014 | 0.00037 | -0.00023 | 0.0127 | 0.0030 | 0.0158 |
+| ff_cold | 0.00000005 | 0.000014 | 0.00021 | 0.00029 | 0.0126 | 0.0033 | 0.0165 |
+
+The ripple reaches the output as at most 1.5 mV peak at 1 MHz (ss_hot). It averages out over the many periods inside the
+retarding window, so its error stays under 0.0004%, far below the 0.5% that the project holds it to. Noise
+gives the largest share. The gain error of -0.004% (7.9997 against 8) scales Te by exactly 1/gain.
+
+The fit is checked in the unit tests against PlasmaPy 2025.8.0's swept-Langmuir analysis on the same ideal
+curve. Its floating potential agrees within 0.1 uV when it fits an exponential over the whole sweep, and its
+ion saturation current within 1e-7.
+
+## Drawn core
+
+![sitbias_diamond](sitbias_diamond.png)
+
+The diamond (139.5 x 81.5 um) holds the five source units, p1 beside the eight p2 units in one n-well at out,
+n1 beside the eight n2 units in two p-well pockets inside one deep n-well at vdd, and the sink and pulls in a
+vss tap ring. out, vdd and vss run in met1 and met2 together.
+
+![sitbias_divider](sitbias_divider.png)
+
+The divider (63.9 x 96.2 um) is one row of dummy, seven upper units, the two lower units, seven upper units
+and dummy, so every resistor's centroid is the row's centre.
+
+## Generated figures
+
+The datasheet_*.png plots are generated by sitbias/datasheet.py from the folders of one `signoff run`
+(`make datasheet`), and the layout pictures by layout/plot.py from the drawn GDS (`make pictures`).
