@@ -136,3 +136,11 @@ the extracted diamond, the schematic change no longer reached a simulation, and 
 did not move. The fault now builds the output pair three times too large in the schematic and in the drawing
 alike (24 fingers to a p2 unit and 6 to an n2 unit), so LVS still matches, and iq reads 1.60 mA against the
 1.2 mA limit (func testbench, tt, extracted diamond).
+
+## Model: the closed-loop noise run saved no data
+
+The first model_closed.sp saved only v(out) before its analyses. ngspice then refused the .noise run ("no data
+saved for Noise analysis"), and the operating point that followed failed to converge, so the deck gave no
+noise.raw. The noise analysis now runs first, before any save list, with `set sqrnoise` so that each
+device's density is in V^2/Hz and a negative one stays visible. The model testbench also scans each ngspice
+log for errors and aborted analyses and exits non-zero on any.
