@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sitbias import model, probe
-from sitbias.inl import VIN_HIGH, VIN_LOW, endpoint_inl
+from sitbias.inl import endpoint_deviation
 from sitbias.raw import RawFileError, read_raw, read_all
 
 DECKS = ("model_open", "model_closed")
@@ -62,7 +62,7 @@ def build_loop(folder):
     a0, p1, p2, crossover = model.fit_open_loop(frequency, loop_gain, beta)
 
     supply_frequency, supply = read_raw(os.path.join(folder, "supply.raw"), ["v(out)", "v(vdd)"])
-    impedance_frequency, impedance = read_raw(os.path.join(folder, "impedance.raw"), ["v(out)"])
+    _, impedance = read_raw(os.path.join(folder, "impedance.raw"), ["v(out)"])
     ro = float(np.abs(impedance["v(out)"][0]))
 
     closed_out = printed(folder, "model_closed", "closed_out_v")
@@ -103,12 +103,13 @@ def te_errors(loop, ramp_residual, noise_frequency, noise_density):
 def ramp_residual(folder):
     """Deviation of the transistors' DC ramp into the probe from its end-point line, against vin."""
     vin, waves = read_raw(os.path.join(folder, "ramp.raw"), ["v(out)"])
-    out = np.real(waves["v(out)"])
-    inside = (vin >= VIN_LOW - 1e-9) & (vin <= VIN_HIGH + 1e-9)
-    low, high = np.interp(VIN_LOW, vin, out), np.interp(VIN_HIGH, vin, out)
-    line = low + (high - low) * (vin - VIN_LOW) / (VIN_HIGH - VIN_LOW)
-    worst, peak = endpoint_inl(vin, out)
-    return (vin[inside], (out - line)[inside]), peak
+    inside, deviation = endpoint_deviation(vin, np.real(waves["v(out)"]))
+    return (inside, deviation), float(np.max(np.abs(deviation)))
+
+
+def magnitude_on(axis, frequency, response):
+    """|response| carried onto another frequency axis, interpolated log-log."""
+    return np.exp(np.interp(np.log(axis), np.log(frequency), np.log(np.abs(response))))
 
 
 # MAIN
@@ -134,7 +135,7 @@ def main():
         names, noise = read_all(os.path.join(folder, "noise.raw"), finite=False)
         noise_frequency = noise[names[0]]
         devices = model.device_densities(names, noise)
-        transistor_gain = np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(closed["v(out)"]))))
+        transistor_gain = magnitude_on(noise_frequency, frequency, closed["v(out)"])
         density, dropped = model.output_noise(noise_frequency, devices, transistor_gain, loop)
 
         residual, inl = ramp_residual(folder)
@@ -145,9 +146,11 @@ def main():
 
     # NOISE CONTRIBUTIONS
     # Integrated here from each device's spectrum and printed once, never ngspice's total.
-    gain_ratio = np.abs(loop.closed_loop(noise_frequency)) ** 2 / transistor_gain ** 2
-    shares = {device: model.integrate_density(noise_frequency, density_of * gain_ratio)
-              for device, density_of in devices.items() if device not in dropped}
+    shares = {}
+    for device, density_of in devices.items():
+        if device not in dropped:
+            at_output = model.referred_to_model(noise_frequency, density_of, transistor_gain, loop)
+            shares[device] = model.integrate_density(noise_frequency, at_output)
     total = sum(shares.values())
     print("model noise contributions at the output, 10 Hz to 100 MHz:")
     for device in sorted(shares, key=shares.get, reverse=True)[:12]:
@@ -190,7 +193,7 @@ def main():
 def write_curves(folder, loop, frequency, closed, noise_frequency, density, errors):
     """model.json, the curves that the datasheet's plots read."""
     axis = np.logspace(1, 8, 141)
-    transistor = np.exp(np.interp(np.log(axis), np.log(frequency), np.log(np.abs(closed))))
+    transistor = magnitude_on(axis, frequency, closed)
     step_time, step_out = model.current_step(loop, 1e-3)
     curves = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),

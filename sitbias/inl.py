@@ -12,8 +12,8 @@ VIN_LOW = 0.1875
 VIN_HIGH = 0.375
 
 
-def endpoint_inl(vin, vout, low=VIN_LOW, high=VIN_HIGH):
-    """Return (worst signed deviation, peak absolute deviation) from the line through the two end points, in V."""
+def endpoint_deviation(vin, vout, low=VIN_LOW, high=VIN_HIGH):
+    """Input points from low to high and the output's deviation there from the line through the end points, in V."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
     order = np.argsort(vin)
@@ -27,8 +27,12 @@ def endpoint_inl(vin, vout, low=VIN_LOW, high=VIN_HIGH):
     out_low = np.interp(low, vin, vout)
     out_high = np.interp(high, vin, vout)
     slope = (out_high - out_low) / (high - low)
-    deviation = vout[inside] - (out_low + slope * (vin[inside] - low))
+    return vin[inside], vout[inside] - (out_low + slope * (vin[inside] - low))
 
+
+def endpoint_inl(vin, vout, low=VIN_LOW, high=VIN_HIGH):
+    """Return (worst signed deviation, peak absolute deviation) from the line through the two end points, in V."""
+    _, deviation = endpoint_deviation(vin, vout, low, high)
     worst = deviation[np.argmax(np.abs(deviation))]
     return float(worst), float(abs(worst))
 

@@ -90,16 +90,10 @@ def fit_open_loop(frequency, loop_gain, beta):
     # refined together.
     a0 = gain[0]
     for _ in range(4):
-        below = np.nonzero(gain < a0 / np.sqrt(2))[0]
-        if below.size == 0 or below[0] == 0:
-            raise ValueError("open-loop gain never falls 3 dB inside the sweep")
-        p1 = log_crossing(frequency, gain, a0 / np.sqrt(2), below[0])
+        p1 = falling_through(frequency, gain, a0 / np.sqrt(2), "open-loop gain never falls 3 dB")
         a0 = gain[0] * np.hypot(1, frequency[0] / p1)
 
-    under = np.nonzero(np.abs(loop_gain) < 1)[0]
-    if under.size == 0 or under[0] == 0:
-        raise ValueError("loop gain never crosses unity inside the sweep")
-    crossover = log_crossing(frequency, np.abs(loop_gain), 1.0, under[0])
+    crossover = falling_through(frequency, np.abs(loop_gain), 1.0, "loop gain never crosses unity")
     phase = np.interp(np.log(crossover), np.log(frequency), np.unwrap(np.angle(loop_gain)))
     excess = -phase - np.arctan(crossover / p1)
     if not 0 < excess < np.pi / 2:
@@ -108,8 +102,12 @@ def fit_open_loop(frequency, loop_gain, beta):
     return float(a0), float(p1), float(p2), float(crossover)
 
 
-def log_crossing(frequency, magnitude, level, index):
-    """Frequency where magnitude falls through level between points index - 1 and index."""
+def falling_through(frequency, magnitude, level, failure):
+    """Frequency where magnitude first falls below level, interpolated on log axes."""
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"{failure} inside the sweep")
+    index = below[0]
     f1, f2 = np.log(frequency[index - 1]), np.log(frequency[index])
     m1, m2 = np.log(magnitude[index - 1]), np.log(magnitude[index])
     return float(np.exp(f1 + (np.log(level) - m1) * (f2 - f1) / (m2 - m1)))
@@ -118,10 +116,8 @@ def log_crossing(frequency, magnitude, level, index):
 def bandwidth_of(frequency, response):
     """-3 dB frequency of a measured closed-loop response against its lowest-frequency gain."""
     magnitude = np.abs(np.asarray(response))
-    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("response never falls 3 dB inside the sweep")
-    return log_crossing(np.asarray(frequency, dtype=float), magnitude, magnitude[0] / np.sqrt(2), below[0])
+    return falling_through(np.asarray(frequency, dtype=float), magnitude, magnitude[0] / np.sqrt(2),
+                           "response never falls 3 dB")
 
 
 # NOISE
@@ -177,8 +173,12 @@ def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift."
             dropped[device] = float(np.trapezoid(np.nan_to_num(density), frequency))
         else:
             raise ValueError(f"{device}: negative or non-finite noise density")
-    input_density = kept / np.abs(transistor_gain) ** 2
-    return input_density * np.abs(loop.closed_loop(frequency)) ** 2, dropped
+    return referred_to_model(frequency, kept, transistor_gain, loop), dropped
+
+
+def referred_to_model(frequency, density, transistor_gain, loop):
+    """A density at the transistors' output, referred to their input and carried out through |G|^2."""
+    return density / np.abs(transistor_gain) ** 2 * np.abs(loop.closed_loop(frequency)) ** 2
 
 
 # PROBE-CURRENT STEP

@@ -10,34 +10,20 @@ class RawFileError(RuntimeError):
 
 def read_raw(path, traces):
     """Return the sweep axis and the named traces of an ngspice raw file as real arrays."""
-    if not os.path.isfile(path):
-        raise RawFileError(f"{path}: no such raw file")
-    try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        ordered = raw.get_trace_names()
-        names = {name.lower(): name for name in ordered}
-        # ngspice writes the sweep first, and a dc sweep's scale is typed as a voltage
-        axis = np.real(np.asarray(raw.get_trace(ordered[0]).get_wave(), dtype=complex))
-        waves = {}
-        for trace in traces:
-            if trace.lower() not in names:
-                raise RawFileError(f"{path}: no trace {trace} (has {', '.join(sorted(names))})")
-            waves[trace] = np.asarray(raw.get_trace(names[trace.lower()]).get_wave())
-    except RawFileError:
-        raise
-    except Exception as error:
-        raise RawFileError(f"{path}: not a readable ngspice raw file ({error})") from error
-
-    if axis.size == 0 or not np.all(np.isfinite(axis)):
-        raise RawFileError(f"{path}: empty or non-finite sweep axis")
-    for trace, wave in waves.items():
-        if wave.shape != axis.shape or not np.all(np.isfinite(wave)):
+    names, waves = read_all(path, finite=False)
+    lookup = {name.lower(): name for name in names}
+    selected = {}
+    for trace in traces:
+        if trace.lower() not in lookup:
+            raise RawFileError(f"{path}: no trace {trace} (has {', '.join(sorted(lookup))})")
+        selected[trace] = waves[lookup[trace.lower()]]
+        if not np.all(np.isfinite(selected[trace])):
             raise RawFileError(f"{path}: trace {trace} is short or non-finite")
-    return axis, waves
+    return waves[names[0]], selected
 
 
 def read_all(path, finite=True):
-    """Every trace of an ngspice raw file, real, with the sweep first.
+    """Every trace of an ngspice raw file, with the sweep first and real.
 
     finite=False lets traces other than the sweep hold NaN, for noise vectors that the kit
     can leave undefined; the caller must then judge them.
@@ -47,16 +33,16 @@ def read_all(path, finite=True):
     try:
         raw = RawRead(path, dialect="ngspice", verbose=False)
         names = raw.get_trace_names()
-        waves = {name: np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex)) for name in names}
+        waves = {name: np.asarray(raw.get_trace(name).get_wave()) for name in names}
+        # ngspice writes the sweep first, and a dc sweep's scale is typed as a voltage
+        waves[names[0]] = np.real(np.asarray(waves[names[0]], dtype=complex))
     except Exception as error:
         raise RawFileError(f"{path}: not a readable ngspice raw file ({error})") from error
-    if len(names) < 2 or waves[names[0]].size == 0:
-        raise RawFileError(f"{path}: no traces")
-    if not np.all(np.isfinite(waves[names[0]])):
-        raise RawFileError(f"{path}: non-finite sweep axis")
+    if len(names) < 2 or waves[names[0]].size == 0 or not np.all(np.isfinite(waves[names[0]])):
+        raise RawFileError(f"{path}: empty or non-finite sweep axis")
     for name in names:
         if waves[name].shape != waves[names[0]].shape:
-            raise RawFileError(f"{path}: trace {name} is short")
+            raise RawFileError(f"{path}: trace {name} is short or non-finite")
         if finite and not np.all(np.isfinite(waves[name])):
-            raise RawFileError(f"{path}: trace {name} is non-finite")
+            raise RawFileError(f"{path}: trace {name} is short or non-finite")
     return names, waves
