@@ -4,8 +4,10 @@ import argparse
 import dataclasses
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 
 CONFIG = "crossings/sitbias.toml"
@@ -122,7 +124,11 @@ def skew(process, pdk_root):
 
 
 def _vth_shifts(path):
-    text = open(path).read()
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CrossingError(f"cannot read the kit's {path}: {error.strerror}") from None
     shifts = {}
     for device in ("nfet", "pfet"):
         match = re.search(rf"^\.param sw_vth0_sky130_fd_pr__{device}_g5v0d10v5 = \{{0\.0\+corner_factor\*({NUMBER})\}}", text, re.M)
@@ -143,17 +149,76 @@ def describe(process, pdk_root):
 
 def load(path):
     """Corners, rows and cells of a configuration with its includes, as signoff adds them up."""
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    merged = {"corner": [], "spec": [], "cells": []}
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise CrossingError(f"cannot read configuration {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingError(f"configuration {path} is not TOML: {error}") from None
     included = table.get("include", [])
-    for other in [included] if isinstance(included, str) else included:
+    library = table.get("library", {})
+    found = {
+        "include": [included] if isinstance(included, str) else included,
+        "corner": table.get("corner", []),
+        "spec": table.get("spec", []),
+        "cells": library.get("cells", []) if isinstance(library, dict) else None,
+    }
+    for key, values in found.items():
+        if not isinstance(values, list):
+            raise CrossingError(f"{path}: {key} is not a list")
+
+    merged = {"corner": [], "spec": [], "cells": []}
+    for other in found.pop("include"):
+        if not isinstance(other, str):
+            raise CrossingError(f"{path}: include {other!r} is not a path")
         for key, values in load(other).items():
             merged[key] += values
-    merged["corner"] += table.get("corner", [])
-    merged["spec"] += table.get("spec", [])
-    merged["cells"] += table.get("library", {}).get("cells", [])
+    for key, values in found.items():
+        merged[key] += values
     return merged
+
+
+def check(config, pdk_root):
+    """Refuse a configuration that the report could not be written from, before the runs start."""
+    declared, processes = set(), {"sf", "fs"}
+    for entry in config["corner"]:
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) for key in ("name", "process")):
+            raise CrossingError(f"every corner needs a name and a process: {entry!r}")
+        if not all(isinstance(entry.get(key), (int, float)) for key in ("vdd", "temp")):
+            raise CrossingError(f"corner {entry['name']} needs a numeric vdd and temp")
+        if entry["process"] not in ("tt", "ss", "ff", "sf", "fs"):
+            raise CrossingError(f"corner {entry['name']} has unknown process {entry['process']!r}")
+        declared.add(entry["name"])
+        processes.add(entry["process"])
+    for process in sorted(processes):
+        describe(process, pdk_root)
+
+    planned = dict.fromkeys(corner for step in PLAN for corner in step.corners)
+    missing = [name for name in planned if name not in declared]
+    if missing:
+        raise CrossingError(f"no corner {', '.join(missing)} in the configuration")
+    for row in config["spec"]:
+        if not isinstance(row, dict) or "name" not in row or not all(
+                isinstance(row[key], (int, float)) for key in ("min", "max") if key in row):
+            raise CrossingError(f"spec row {row!r} needs a name and numeric limits")
+    if not all(isinstance(name, str) for name in config["cells"]):
+        raise CrossingError("library cells must be names")
+
+
+def writable(path):
+    """Refuse a report path that could not be written, before the runs start."""
+    folder = os.path.dirname(path) or "."
+    if not os.path.basename(path) or os.path.isdir(path):
+        raise CrossingError(f"report {path!r} names a folder, not a file")
+    if not os.path.isdir(folder):
+        state = "is not a folder" if os.path.exists(folder) else "does not exist"
+        raise CrossingError(f"report folder {folder} {state}")
+    try:
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise CrossingError(f"cannot write in report folder {folder}: {error.strerror}") from None
 
 
 # SIGNOFF OUTPUT
@@ -302,18 +367,34 @@ def report(results, config, pdk_root):
     return "\n".join(lines) + "\n", past
 
 
+def positive(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--report", default="doc/crossings.md")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=positive, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("crossings: PDK_ROOT is not set", file=sys.stderr)
+    try:
+        if not pdk_root:
+            raise CrossingError("PDK_ROOT is not set")
+        if not os.path.isdir(os.path.join(pdk_root, "sky130A")):
+            raise CrossingError(f"PDK_ROOT must point to the folder that holds sky130A, not {pdk_root}")
+        config = load(args.config)
+        check(config, pdk_root)
+        writable(args.report)
+        if not shutil.which("signoff"):
+            raise CrossingError("signoff is not in PATH")
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
         return 2
-    config = load(args.config)
+
     results = []
     try:
         for step in PLAN:
@@ -327,12 +408,16 @@ def main(argv=None):
             runs, schematic = parse(step, done.stdout)
             results.append((step, runs, schematic))
         text, past = report(results, config, pdk_root)
-    except CrossingError as error:
+
+        # The report is written only after every run has passed, and renamed into place so that
+        # a failed write leaves the last one whole.
+        with open(args.report + ".part", "w") as handle:
+            handle.write(text)
+        os.replace(args.report + ".part", args.report)
+    except (CrossingError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    with open(args.report, "w") as handle:
-        handle.write(text)
     print(f"crossings: {args.report} written; {len(past)} figures past a limit")
     return 0
 

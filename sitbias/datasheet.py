@@ -4,9 +4,11 @@ import argparse
 import csv
 import dataclasses
 import datetime
+import io
 import json
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -35,6 +37,9 @@ ROWS = {"ac": "bandwidth", "psr": "psrr_10k", "step": "supply_step"}
 # Rejection rows drawn as points: frequency, label
 REJECTION_POINTS = {"psrr_10k": (10e3, "10 kHz"), "psrr_1meg": (1e6, "1 MHz")}
 
+# A place in values.csv: the corner, then at-values, a sample or a statistic ("tt, 3sigma of 30 samples")
+CORNER = re.compile(r"\s*(\w+)(\s|,|$)", re.ASCII)
+
 SETTLING = (1.5e-6, 2.0e-6)  # the step bench's window for the settled output
 MODEL_ROW = "model_bandwidth"
 MODEL_FREQUENCY_SERIES = ["closed_loop_db", "transistor_db", "supply_db", "zout_ohm", "noise_v_per_rthz"]
@@ -62,19 +67,26 @@ def read_values(path):
     """Rows of values.csv as {row: [(where, value), ...]}, and the file's date."""
     if not os.path.isfile(path):
         raise DataError(path, "missing")
+    try:
+        with open(path, newline="", encoding="utf-8") as stream:
+            table = csv.DictReader(stream)
+            header = table.fieldnames
+            entries = list(table)
+    except (OSError, ValueError, csv.Error) as error:
+        raise DataError(path, f"unreadable ({error})") from None
+    if not header or not {"row", "where", "value"} <= set(header):
+        raise DataError(path, f"header {header} lacks row, where and value")
     rows = {}
-    with open(path, newline="") as stream:
-        table = csv.DictReader(stream)
-        if not table.fieldnames or not {"row", "where", "value"} <= set(table.fieldnames):
-            raise DataError(path, f"header {table.fieldnames} lacks row, where and value")
-        for line, entry in enumerate(table, start=2):
-            try:
-                value = float(entry["value"])
-            except (TypeError, ValueError):
-                raise DataError(path, f"line {line}: value {entry['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DataError(path, f"line {line}: value {entry['value']} is not finite")
-            rows.setdefault(entry["row"], []).append((entry["where"], value))
+    for line, entry in enumerate(entries, start=2):
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            raise DataError(path, f"line {line}: value {entry['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DataError(path, f"line {line}: value {entry['value']} is not finite")
+        if not CORNER.match(entry["where"] or ""):
+            raise DataError(path, f"line {line}: where {entry['where']!r} does not begin with a corner name")
+        rows.setdefault(entry["row"], []).append((entry["where"], value))
     if not rows:
         raise DataError(path, "holds no rows")
     date = datetime.date.fromtimestamp(os.path.getmtime(path)).isoformat()
@@ -84,31 +96,31 @@ def read_values(path):
 def corners_of(values, row, path):
     if row not in values:
         raise DataError(path, f"has no {row} row")
-    return list(dict.fromkeys(where.split()[0] for where, _ in values[row]))
+    return list(dict.fromkeys(CORNER.match(where).group(1) for where, _ in values[row]))
 
 
-def read_limits(path, names):
+def read_limits(path, bounds):
+    """The bound ("min" or "max") that each figure draws for its row."""
     if not os.path.isfile(path):
         raise DataError(path, "missing")
     try:
         with open(path, "rb") as stream:
             entries = {entry["name"]: entry for entry in tomllib.load(stream).get("spec", [])}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise DataError(path, f"unparsable ({error})") from None
     limits = {}
-    for name in names:
-        entry = entries.get(name)
-        if entry is None or not ("min" in entry or "max" in entry):
-            raise DataError(path, f"has no limit for the {name} row")
-        limits[name] = {key: entry[key] for key in ("min", "max") if key in entry}
-        limits[name]["stretch"] = bool(entry.get("stretch", False))
+    for name, bound in bounds.items():
+        value = entries.get(name, {}).get(bound)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DataError(path, f"has no finite {bound} for the {name} row")
+        limits[name] = {bound: float(value), "stretch": bool(entries[name].get("stretch", False))}
     return limits
 
 
 def read_curves(path, names):
     """A wrdata file written with wr_singlescale and wr_vecnames, as {column: array}."""
     try:
-        with open(path) as stream:
+        with open(path, encoding="utf-8") as stream:
             lines = stream.read().splitlines()
     except FileNotFoundError:
         raise DataError(path, "missing") from None
@@ -117,14 +129,20 @@ def read_curves(path, names):
     header = lines[0].split() if lines else []
     if header != names:
         raise DataError(path, f"columns {header}, expected {names}")
-    if len(lines) < 3:
+    table = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            table.append([float(word) for word in words])
+        except ValueError:
+            raise DataError(path, f"line {number} is not a line of numbers ({line.strip()[:60]!r})") from None
+        if len(words) != len(names):
+            raise DataError(path, f"line {number} has {len(words)} numbers, expected {len(names)}")
+    if len(table) < 2:
         raise DataError(path, "needs at least two lines of numbers")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise DataError(path, f"unparsable ({error})") from None
-    if table.shape[1] != len(names):
-        raise DataError(path, f"has {table.shape[1]} numbers a line, expected {len(names)}")
+    table = np.array(table)
     if not np.all(np.isfinite(table)):
         raise DataError(path, "holds a value that is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
@@ -152,11 +170,11 @@ def series(path, model, key, length=None, positive=False):
 
 def read_model(path, corner):
     try:
-        with open(path) as stream:
-            model = json.load(stream)
+        with open(path, encoding="utf-8") as stream:
+            model = json.load(stream, parse_int=float)  # a huge integer becomes inf, not an OverflowError
     except FileNotFoundError:
         raise DataError(path, "missing") from None
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, RecursionError) as error:
         raise DataError(path, f"unparsable ({error})") from None
     if not isinstance(model, dict):
         raise DataError(path, "is not a JSON object")
@@ -206,7 +224,7 @@ def load_run(folder, limits_path):
     spec = os.path.join(folder, "spec")
     values_path = os.path.join(spec, "values.csv")
     values, date = read_values(values_path)
-    limits = read_limits(limits_path, ["psrr_10k", "psrr_1meg", "supply_step"])
+    limits = read_limits(limits_path, {"psrr_10k": "min", "psrr_1meg": "min", "supply_step": "max"})
 
     curves = {}
     order = []
@@ -240,14 +258,15 @@ def footnote(figure, text):
     figure.text(0.01, 0.01, text, fontsize=6, color="0.35", ha="left", va="bottom")
 
 
-def finish(figure, path):
+def png(figure):
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=DPI)
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=DPI)
     plt.close(figure)
-    return path
+    return image.getvalue()
 
 
-def draw_response(run, path):
+def draw_response(run):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
     for corner, data in run.curves["ac"].items():
         gain.semilogx(data["frequency"], data["gain_db"], color=run.colours[corner], label=corner)
@@ -267,10 +286,10 @@ def draw_response(run, path):
     for axes in (gain, phase):
         axes.grid(True, which="both", linewidth=0.3)
     footnote(figure, f"signoff run of {run.date}, {source}")
-    return finish(figure, path)
+    return figure
 
 
-def draw_psr(run, path):
+def draw_psr(run):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, data in run.curves["psr"].items():
         axes.semilogx(data["frequency"], data["rejection"], color=run.colours[corner], label=corner)
@@ -287,10 +306,10 @@ def draw_psr(run, path):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")
     footnote(figure, f"signoff run of {run.date}, extracted diamond and divider")
-    return finish(figure, path)
+    return figure
 
 
-def draw_step(run, path):
+def draw_step(run):
     figure, (out, supply) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     for corner, data in run.curves["step"].items():
         settled = window_mean(data["time"], data["out"], *SETTLING)
@@ -309,10 +328,10 @@ def draw_step(run, path):
     for axes in (out, supply):
         axes.grid(True, linewidth=0.3)
     footnote(figure, f"signoff run of {run.date}, extracted diamond and divider")
-    return finish(figure, path)
+    return figure
 
 
-def draw_zout(run, path):
+def draw_zout(run):
     figure, (impedance, step) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for corner, model in run.models.items():
         impedance.loglog(model["frequency_hz"], model["zout_ohm"], color=run.colours[corner], label=corner)
@@ -328,10 +347,10 @@ def draw_zout(run, path):
     impedance.grid(True, which="both", linewidth=0.3)
     step.grid(True, linewidth=0.3)
     footnote(figure, f"signoff run of {run.date}, model")
-    return finish(figure, path)
+    return figure
 
 
-def draw_noise(run, path):
+def draw_noise(run):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, model in run.models.items():
         axes.loglog(model["frequency_hz"], model["noise_v_per_rthz"] * 1e9, color=run.colours[corner], label=corner)
@@ -342,7 +361,48 @@ def draw_noise(run, path):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")
     footnote(figure, f"signoff run of {run.date}, model")
-    return finish(figure, path)
+    return figure
+
+
+def draw(run):
+    drawings = {"response": draw_response, "psr": draw_psr, "step": draw_step}
+    if run.models is not None:
+        drawings |= {"zout": draw_zout, "noise": draw_noise}
+    return {name: drawing(run) for name, drawing in drawings.items()}
+
+
+# WRITING
+
+def check_out(folder, names):
+    parent = os.path.abspath(folder)
+    while not os.path.exists(parent):
+        parent = os.path.dirname(parent)
+    if not os.path.isdir(parent):
+        reason = "is not a folder" if parent == os.path.abspath(folder) else f"cannot be made, because {parent} is not a folder"
+        raise DataError(folder, reason)
+    for name in names:
+        path = os.path.join(folder, name)
+        if os.path.exists(path) and not os.path.isfile(path):
+            raise DataError(path, "is not a regular file")
+
+
+def write(folder, images):
+    """Every image goes to a part file first and is renamed into place once all of them are written."""
+    os.makedirs(folder, exist_ok=True)
+    parts = []
+    try:
+        for name, image in images.items():
+            part = os.path.join(folder, f".{name}.part")
+            with open(part, "wb") as stream:
+                parts.append(part)
+                stream.write(image)
+        for part, name in zip(parts, images):
+            os.replace(part, os.path.join(folder, name))
+    finally:
+        for part in parts:
+            if os.path.isfile(part):
+                os.remove(part)
+    return [os.path.join(folder, name) for name in images]
 
 
 # MAIN
@@ -352,28 +412,33 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="folder of one signoff run (build/signoff/sitbias)")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     parser.add_argument("--limits", default=LIMITS, help=f"limits of the specification (default {LIMITS})")
-    parser.add_argument("--without-model", action="store_true", help="exit 0 when the run has no model bench")
+    parser.add_argument("--without-model", action="store_true", help="draw the figures that need no model when the run has none")
     args = parser.parse_args(argv)
 
+    model_figures = ("the model figures (datasheet_zout.png, datasheet_noise.png "
+                     "and the model's curves in datasheet_response.png)")
     try:
         run = load_run(args.run, args.limits)
+        if run.models is None and not args.without_model:
+            raise DataError(os.path.join(run.spec, "model"), f"missing, so {model_figures} cannot be drawn "
+                            "and no figure was written (--without-model draws the others)")
+        with plt.rc_context(STYLE):
+            images = {f"datasheet_{name}.png": png(figure) for name, figure in draw(run).items()}
+        check_out(args.out, images)
     except DataError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
+    try:
+        written = write(args.out, images)
+    except OSError as error:
+        print(f"datasheet: cannot write the figures to {args.out} ({error})", file=sys.stderr)
+        return 1
 
-    os.makedirs(args.out, exist_ok=True)
-    drawings = [("response", draw_response), ("psr", draw_psr), ("step", draw_step)]
-    if run.models is not None:
-        drawings += [("zout", draw_zout), ("noise", draw_noise)]
-    with plt.rc_context(STYLE):
-        for name, draw in drawings:
-            print(f"datasheet: wrote {draw(run, os.path.join(args.out, f'datasheet_{name}.png'))}")
-
+    for path in written:
+        print(f"datasheet: wrote {path}")
     if run.models is None:
-        print(f"datasheet: {os.path.join(run.spec, 'model')} does not exist, so the model figures "
-              "(datasheet_zout.png, datasheet_noise.png and the model's curves in datasheet_response.png) were not made",
+        print(f"datasheet: {os.path.join(run.spec, 'model')} does not exist, so {model_figures} were not made",
               file=sys.stderr)
-        return 0 if args.without_model else 1
     return 0
 
 

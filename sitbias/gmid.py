@@ -4,6 +4,8 @@ import argparse
 import csv
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -23,15 +25,46 @@ VDS = 2.5
 VGS_STEP = 0.01
 VGS_MAX = 2.5
 COLUMNS = ["l_um", "vgs", "id_w", "gm_id", "gm_gds", "ft_hz", "vdsat", "vth"]
+KIT = "sky130"
+
+
+class GmidError(ValueError):
+    pass
 
 
 def corners_from_limits(path):
-    with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        raise GmidError(f"cannot read limits {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise GmidError(f"limits {path} is not TOML: {error}") from None
+    if limits.get("kit") != KIT:
+        raise GmidError(f"{path}: kit is {limits.get('kit')!r}, but the tables are built for {KIT!r} only")
     corners = limits.get("corner", [])
-    if not corners:
-        raise ValueError(f"{path}: no [[corner]] entries")
-    return [(corner["name"], corner["process"], float(corner["temp"])) for corner in corners]
+    if not corners or not isinstance(corners, list):
+        raise GmidError(f"{path}: no [[corner]] entries")
+    found = []
+    for number, corner in enumerate(corners, 1):
+        try:
+            found.append((str(corner["name"]), str(corner["process"]), float(corner["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise GmidError(f"{path}: corner {number} needs a name, a process and a numeric temp") from None
+    return found
+
+
+def library(pdk_root):
+    return os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def kit_processes(pdk_root):
+    """Sections of the kit's combined library, one of which each deck names as its process."""
+    path = library(pdk_root)
+    if not os.path.isfile(path):
+        raise GmidError(f"PDK_ROOT must point to the folder that holds sky130A ({path} not found)")
+    with open(path) as handle:
+        return set(re.findall(r"^\.lib (\S+)", handle.read(), re.M))
 
 
 def instance(device, index):
@@ -40,7 +73,7 @@ def instance(device, index):
 
 def sweep_deck(device, process, temp, raw_path, pdk_root):
     """One deck sweeps every length at once; a PMOS is swept with source at the top rail."""
-    lib = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    lib = library(pdk_root)
     area = WIDTH_UM * 0.29
     perimeter = 2 * (WIDTH_UM + 0.29)
     lines = [f"gm/ID sweep {device} {process} {temp:g} C", f".lib {lib} {process}", f".temp {temp:g}"]
@@ -100,6 +133,7 @@ def table_rows(device, raw_path):
 
 
 def build_one(device, corner, out_dir, pdk_root):
+    """Sweep one device at one corner and leave its table under a .part name."""
     name, process, temp = corner
     stem = os.path.join(out_dir, f"{device}_{name}")
     with open(stem + ".sp", "w") as handle:
@@ -108,32 +142,58 @@ def build_one(device, corner, out_dir, pdk_root):
     with open(stem + ".log", "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {stem}.sp, see {stem}.log")
+        raise GmidError(f"ngspice failed on {stem}.sp, see {stem}.log")
 
     rows = table_rows(device, stem + ".raw")
-    with open(stem + ".csv", "w", newline="") as handle:
+    with open(stem + ".csv.part", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         writer.writerows(rows)
-    return stem + ".csv"
+    return stem + ".csv.part"
 
 
 def load_table(path):
-    with open(path) as handle:
-        reader = csv.DictReader(handle)
-        return [{key: float(value) for key, value in row.items()} for row in reader]
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise GmidError(f"cannot read table {path}: {error.strerror}") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise GmidError(f"{path} is not a csv table: {error}") from None
+    if not lines or lines[0] != COLUMNS:
+        raise GmidError(f"{path}: the first line must be {','.join(COLUMNS)}")
+
+    table = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(value) for value in line]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise GmidError(f"{path}, line {number}: expected {len(COLUMNS)} numbers")
+        table.append(dict(zip(COLUMNS, values)))
+    if not table:
+        raise GmidError(f"{path}: no rows")
+    return table
+
+
+def number(text, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise GmidError(f"{name} must be a number, not {text!r}") from None
 
 
 def lookup(table, length, gm_id):
     """Interpolate one length's row at a gm/ID, on the strong-inversion side of the peak."""
     rows = sorted((row for row in table if abs(row["l_um"] - length) < 1e-9), key=lambda row: row["vgs"])
     if not rows:
-        raise KeyError(f"no length {length} um in table")
+        raise GmidError(f"no length {length:g} um in the table")
     peak = max(range(len(rows)), key=lambda k: rows[k]["gm_id"])
     side = rows[peak:]
     values = [row["gm_id"] for row in side]
     if not (min(values) <= gm_id <= max(values)):
-        raise ValueError(f"gm/ID {gm_id} outside {min(values):.2f} to {max(values):.2f} at L = {length} um")
+        raise GmidError(f"gm/ID {gm_id:g} outside {min(values):.2f} to {max(values):.2f} at L = {length} um")
     for lower, upper in zip(side, side[1:]):
         if upper["gm_id"] <= gm_id <= lower["gm_id"]:
             share = (lower["gm_id"] - gm_id) / (lower["gm_id"] - upper["gm_id"])
@@ -141,30 +201,59 @@ def lookup(table, length, gm_id):
     return dict(side[0])
 
 
+def show(out_dir, device, corner, length, gm_id):
+    table = load_table(os.path.join(out_dir, f"{device}_{corner}.csv"))
+    row = lookup(table, number(length, "L_UM"), number(gm_id, "GM_ID"))
+    print(" ".join(f"{key}={value:.4g}" for key, value in row.items()))
+
+
+def build(limits, out_dir, jobs):
+    corners = corners_from_limits(limits)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise GmidError("PDK_ROOT is not set")
+    known = kit_processes(pdk_root)
+    for name, process, _ in corners:
+        if process not in known:
+            raise GmidError(f"{limits}: corner {name} names process {process!r}, which the kit does not have")
+    if not shutil.which("ngspice"):
+        raise GmidError("ngspice is not in PATH")
+
+    os.makedirs(out_dir, exist_ok=True)
+    work = [(device, corner) for corner in corners for device in DEVICES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        parts = list(pool.map(lambda job: build_one(job[0], job[1], out_dir, pdk_root), work))
+
+    # Tables are renamed into place only after every sweep has passed, so a failed build
+    # never leaves a fresh nfet_tt.csv for make to take as done.
+    for part in parts:
+        os.replace(part, part.removesuffix(".part"))
+        print(f"gmid: wrote {part.removesuffix('.part')}")
+
+
+def positive(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--limits", default="signoff/sitbias.limits.toml")
     parser.add_argument("--out", default="build/gmid")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=positive, default=4)
     parser.add_argument("--lookup", nargs=4, metavar=("DEVICE", "CORNER", "L_UM", "GM_ID"),
                         help="print one interpolated row of a built table instead of building")
     args = parser.parse_args(argv)
 
-    if args.lookup:
-        device, corner, length, gm_id = args.lookup
-        row = lookup(load_table(os.path.join(args.out, f"{device}_{corner}.csv")), float(length), float(gm_id))
-        print(" ".join(f"{key}={value:.4g}" for key, value in row.items()))
-        return 0
-
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("gmid: PDK_ROOT is not set", file=sys.stderr)
+    try:
+        if args.lookup:
+            show(args.out, *args.lookup)
+        else:
+            build(args.limits, args.out, args.jobs)
+    except (GmidError, RawFileError, OSError) as error:
+        print(f"gmid: {error}", file=sys.stderr)
         return 2
-    os.makedirs(args.out, exist_ok=True)
-    jobs = [(device, corner) for corner in corners_from_limits(args.limits) for device in DEVICES]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for path in pool.map(lambda job: build_one(job[0], job[1], args.out, pdk_root), jobs):
-            print(f"gmid: wrote {path}")
     return 0
 
 

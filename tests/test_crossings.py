@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -6,6 +8,7 @@ from sitbias import crossings
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join("tests", "cases", "crossings")
 
 PRINTED = """\
 dc nslow_pfast_hot: out_low=1.5, ibias_v=1.7012, gain=7.9996, offset_mv=-0.008375
@@ -162,3 +165,110 @@ def test_report_names_the_hardest_output_level():
     assert past == []
     assert "The least phase margin is 85.662 degrees, at tt vset=3." in text
     assert "| tt | 3 | 85.662 | 750.33 | 28.289 |" in text
+
+
+# COMMAND LINE
+
+@pytest.fixture
+def no_signoff(monkeypatch):
+    def launch(*args, **kwargs):
+        raise AssertionError(f"signoff started: {args}")
+    monkeypatch.setattr(crossings.subprocess, "run", launch)
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+    monkeypatch.chdir(ROOT)
+
+
+def refused(capsys, argv, fragment):
+    code = crossings.main(argv)
+    error = capsys.readouterr().err
+    assert code == 2
+    assert fragment in error
+    assert error.startswith("crossings: ") and error.count("\n") == 1
+
+
+@pytest.mark.parametrize("config, fragment", [
+    ("absent.toml", "cannot read configuration tests/cases/crossings/absent.toml"),
+    ("not_toml.toml", "is not TOML"),
+    ("no_crossings.toml", "no corner slow_cold_passives_low, fast_hot_passives_high"),
+    ("corner_without_vdd.toml", "corner nfast_pslow_hot needs a numeric vdd and temp"),
+    ("unknown_process.toml", "corner nfast_pslow_hot has unknown process 'nominal'"),
+    ("missing_include.toml", "cannot read configuration tests/cases/crossings/absent.toml"),
+    ("text_limit.toml", "needs a name and numeric limits"),
+])
+def test_bad_configuration_is_refused(no_signoff, capsys, tmp_path, config, fragment):
+    refused(capsys, ["--config", os.path.join(CASES, config), "--report", str(tmp_path / "crossings.md")], fragment)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_report_that_cannot_be_written_is_refused(no_signoff, capsys, tmp_path):
+    (tmp_path / "notes.md").write_text("notes\n")
+    refused(capsys, ["--report", str(tmp_path / "absent" / "crossings.md")], "does not exist")
+    refused(capsys, ["--report", str(tmp_path)], "names a folder, not a file")
+    refused(capsys, ["--report", str(tmp_path / "notes.md" / "crossings.md")], "notes.md is not a folder")
+    # sysfs refuses new files even to root, which a folder with its write bits cleared does not.
+    refused(capsys, ["--report", "/sys/crossings.md"], "cannot write in report folder /sys")
+    assert [path.name for path in tmp_path.iterdir()] == ["notes.md"]
+
+
+@pytest.mark.parametrize("kit", ["empty", "absent"])
+def test_pdk_root_without_the_kit_is_refused(no_signoff, monkeypatch, capsys, tmp_path, kit):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / kit))
+    refused(capsys, ["--report", str(tmp_path / "crossings.md")], "PDK_ROOT must point to the folder that holds sky130A")
+
+
+def test_entry_point_prints_no_traceback(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path), PDK_ROOT=PDK_ROOT)
+    done = subprocess.run([sys.executable, "-m", "sitbias.crossings", "--config", os.path.join(CASES, "not_toml.toml"),
+                           "--report", str(tmp_path / "crossings.md")], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr.startswith("crossings: ") and "Traceback" not in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def printed(step):
+    lines = []
+    for corner, changes in step.points():
+        label = " ".join([step.bench, corner, *(f"{name}={value:g}" for name, value in changes.items())])
+        figures = ", ".join(f"{name}=1.5" for name in crossings.FIGURES[step.bench])
+        lines.append(f"{label}{' mismatch' * bool(step.samples)}: {figures}")
+    return "\n".join(lines + ["Not a sign-off. Configured netlists; runs in build/signoff/crossings"]) + "\n"
+
+
+def fake_signoff(monkeypatch, failing=None, code=0, output=""):
+    """Answer each planned step in turn as signoff would, except the step named as failing."""
+    steps = iter(crossings.PLAN)
+
+    def launch(command, **kwargs):
+        step = next(steps)
+        assert command == step.command(crossings.CONFIG, 2)
+        if step.bench == failing:
+            return subprocess.CompletedProcess(command, code, output, "")
+        return subprocess.CompletedProcess(command, 0, printed(step), "")
+
+    monkeypatch.setattr(crossings.subprocess, "run", launch)
+    monkeypatch.setattr(crossings.shutil, "which", lambda name: "/usr/bin/" + name)
+
+
+def test_report_is_written_after_every_step(no_signoff, monkeypatch, capsys, tmp_path):
+    fake_signoff(monkeypatch)
+    report = tmp_path / "crossings.md"
+    report.write_text("old report\n")
+    assert crossings.main(["--report", str(report)]) == 0
+    assert report.read_text().startswith("# Corner crossings\n")
+    assert "| nslow_pfast_cold_vddl_low | 1.5 | 1.5 | 1.5 |" in report.read_text()
+    assert [path.name for path in tmp_path.iterdir()] == ["crossings.md"]
+
+
+@pytest.mark.parametrize("code, output, fragment", [
+    (2, "SIGNOFF ERROR\n", "exited 2"),
+    (0, "stb tt vset=1.5: pm_deg=85.684\n", "which netlists"),
+])
+def test_failed_run_keeps_the_old_report(no_signoff, monkeypatch, capsys, tmp_path, code, output, fragment):
+    fake_signoff(monkeypatch, failing="stb", code=code, output=output)
+    report = tmp_path / "crossings.md"
+    report.write_text("old report\n")
+    assert crossings.main(["--report", str(report)]) == 1
+    assert fragment in capsys.readouterr().err
+    assert report.read_text() == "old report\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["crossings.md"]

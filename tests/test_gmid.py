@@ -1,4 +1,9 @@
+import csv
 import math
+import os
+import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -6,6 +11,10 @@ import pytest
 from rawfile import write_raw
 from sitbias import gmid
 from sitbias.raw import RawFileError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "gmid")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 K = 200e-6  # A/V2 for the 10 um reference width
 VT = 0.7
@@ -87,3 +96,128 @@ def test_corners_come_from_limits():
     deck = gmid.sweep_deck("pfet", "ss", -20.0, "out.raw", "/pdk")
     assert ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss" in deck
     assert ".temp -20" in deck
+
+
+# COMMAND LINE
+
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    def launch(*args, **kwargs):
+        raise AssertionError(f"ngspice started: {args}")
+    monkeypatch.setattr(gmid.subprocess, "run", launch)
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+
+
+def refused(capsys, argv, fragment):
+    code = gmid.main(argv)
+    error = capsys.readouterr().err
+    assert code != 0
+    assert fragment in error
+    assert error.startswith("gmid: ") and error.count("\n") == 1
+
+
+def square_law_table(folder, name="nfet_tt.csv"):
+    raw = folder / "square_law.raw"
+    square_law_raw(raw)
+    with open(folder / name, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(gmid.COLUMNS)
+        writer.writerows(gmid.table_rows("nfet", str(raw)))
+
+
+@pytest.mark.parametrize("limits, fragment", [
+    ("absent.toml", "cannot read limits"),
+    ("not_toml.toml", "is not TOML"),
+    ("no_corners.toml", "no [[corner]] entries"),
+    ("corner_without_process.toml", "corner 2 needs a name, a process and a numeric temp"),
+    ("nokit.toml", "kit is 'nokit'"),
+    ("unknown_process.toml", "process 'nominal', which the kit does not have"),
+])
+def test_bad_limits_are_refused(no_ngspice, capsys, tmp_path, limits, fragment):
+    refused(capsys, ["--limits", os.path.join(CASES, limits), "--out", str(tmp_path / "gmid")], fragment)
+    assert not (tmp_path / "gmid").exists()
+
+
+@pytest.mark.parametrize("kit", ["empty", "absent"])
+def test_pdk_root_without_the_kit_is_refused(no_ngspice, monkeypatch, capsys, tmp_path, kit):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / kit))
+    limits = os.path.join(ROOT, "signoff", "sitbias.limits.toml")
+    refused(capsys, ["--limits", limits, "--out", str(tmp_path / "gmid")], "PDK_ROOT must point to the folder that holds sky130A")
+    assert not (tmp_path / "gmid").exists()
+
+
+def test_lookup_prints_one_row(capsys, tmp_path):
+    square_law_table(tmp_path)
+    assert gmid.main(["--out", str(tmp_path), "--lookup", "nfet", "tt", "1.0", "10"]) == 0
+    printed = dict(word.split("=") for word in capsys.readouterr().out.split())
+    assert float(printed["vgs"]) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("lookup, fragment", [
+    (["nfet", "xx", "1.0", "10"], "cannot read table"),
+    (["nfet", "tt", "3.0", "10"], "no length 3 um in the table"),
+    (["nfet", "tt", "1.0", "500"], "gm/ID 500 outside"),
+    (["nfet", "tt", "one", "10"], "L_UM must be a number, not 'one'"),
+    (["nfet", "tt", "1.0", "ten"], "GM_ID must be a number, not 'ten'"),
+])
+def test_bad_lookup_is_refused(capsys, tmp_path, lookup, fragment):
+    square_law_table(tmp_path)
+    refused(capsys, ["--out", str(tmp_path), "--lookup", *lookup], fragment)
+
+
+@pytest.mark.parametrize("table, fragment", [
+    ("garbled.csv", "line 3: expected 8 numbers"),
+    ("truncated.csv", "line 3: expected 8 numbers"),
+    ("no_corners.toml", "the first line must be l_um,vgs"),
+])
+def test_garbled_table_is_refused(capsys, tmp_path, table, fragment):
+    with open(os.path.join(CASES, table)) as source:
+        (tmp_path / "nfet_tt.csv").write_text(source.read())
+    refused(capsys, ["--out", str(tmp_path), "--lookup", "nfet", "tt", "1.0", "10"], fragment)
+
+
+def test_entry_point_prints_no_traceback(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "sitbias.gmid", "--limits", os.path.join(CASES, "not_toml.toml"),
+                           "--out", str(tmp_path / "gmid")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr.startswith("gmid: ") and "Traceback" not in done.stderr
+    done = subprocess.run([sys.executable, "-m", "sitbias.gmid", "--jobs", "0"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "at least 1" in done.stderr and "Traceback" not in done.stderr
+
+
+# TABLES IN PLACE
+
+def fake_ngspice(failing):
+    """Write a square-law raw file for each deck, and fail the deck whose stem is named."""
+    def launch(command, **kwargs):
+        with open(command[-1]) as handle:
+            deck = handle.read()
+        if os.path.basename(command[-1]) == f"{failing}.sp":
+            return subprocess.CompletedProcess(command, 1, "", "simulation interrupted")
+        device = deck.split()[2]
+        square_law_raw(re.search(r"^write (\S+)", deck, re.M)[1], device)
+        return subprocess.CompletedProcess(command, 0, "", "")
+    return launch
+
+
+def test_tables_are_renamed_into_place(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+    monkeypatch.setattr(gmid.shutil, "which", lambda name: "/usr/bin/" + name)
+    monkeypatch.setattr(gmid.subprocess, "run", fake_ngspice(failing=None))
+    limits = os.path.join(ROOT, "signoff", "sitbias.limits.toml")
+    assert gmid.main(["--limits", limits, "--out", str(tmp_path), "--jobs", "1"]) == 0
+    tables = sorted(path.name for path in tmp_path.glob("*.csv*"))
+    assert tables == sorted(f"{device}_{name}.csv" for name, _, _ in gmid.corners_from_limits(limits) for device in gmid.DEVICES)
+    assert len(gmid.load_table(str(tmp_path / "nfet_tt.csv"))) > 300
+
+
+def test_failed_build_leaves_the_old_tables(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", PDK_ROOT)
+    monkeypatch.setattr(gmid.shutil, "which", lambda name: "/usr/bin/" + name)
+    monkeypatch.setattr(gmid.subprocess, "run", fake_ngspice(failing="pfet_ff_cold"))
+    (tmp_path / "nfet_tt.csv").write_text("old table\n")
+    limits = os.path.join(ROOT, "signoff", "sitbias.limits.toml")
+    refused(capsys, ["--limits", limits, "--out", str(tmp_path), "--jobs", "1"], "ngspice failed on")
+    assert (tmp_path / "nfet_tt.csv").read_text() == "old table\n"
+    assert sorted(path.name for path in tmp_path.glob("*.csv")) == ["nfet_tt.csv"]

@@ -1,0 +1,2 @@
+include = "tests/cases/crossings/absent.toml"
+name = "crossings"

@@ -1,0 +1,2 @@
+include = "signoff/sitbias.toml"
+name = "crossings"

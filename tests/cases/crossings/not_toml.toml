@@ -1,0 +1,4 @@
+include = "signoff/sitbias.toml"
+
+[[corner]
+name = "nfast_pslow_hot"

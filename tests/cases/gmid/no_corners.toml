@@ -1,0 +1,2 @@
+kind = "models"
+kit = "sky130"
