@@ -187,6 +187,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
     write_curves(folder, loop, frequency, closed["v(out)"], noise_frequency, density, errors)
+    model.save_loop(loop, os.path.join(folder, "loop.json"))
     return 0
 
 

@@ -1,5 +1,9 @@
 """Small-signal model of the sitbias loop with the probe on its output."""
 
+import argparse
+import json
+import math
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -193,3 +197,114 @@ def current_step(loop, current, duration=5e-6, points=501):
     time = np.linspace(0, duration, points)
     time, response = signal.step(signal.lti(numerator, denominator), T=time)
     return time, -current * response
+
+
+# MAIN
+
+PARAMETERS = ("a0", "p1", "p2", "beta", "ro")
+OPTIONAL = ("offset", "cload")
+SUPPLY = ("supply_frequency", "supply_open_db", "supply_open_deg")
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"model: {message}\n")
+
+
+def number(path, name, value):
+    # Convert integers first, and only those a float can hold.
+    if isinstance(value, int) and not isinstance(value, bool) and abs(value) < 1e300:
+        value = float(value)
+    if not isinstance(value, float) or not math.isfinite(value):
+        shown = json.dumps(value)
+        raise ValueError(f"{path}: {name} is {shown if len(shown) < 30 else shown[:24] + '...'}, not a finite number")
+    return value
+
+
+def load_loop(path):
+    """A Loop from a JSON object of its parameters in SI units, with an optional supply path in dB and degrees."""
+    try:
+        with open(path, encoding="utf-8") as source:
+            given = json.load(source)
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}")
+    except (ValueError, RecursionError) as error:
+        raise ValueError(f"{path}: not JSON ({error})")
+    if not isinstance(given, dict):
+        raise ValueError(f"{path}: not a JSON object of the loop's parameters")
+    for name in PARAMETERS:
+        if name not in given:
+            raise ValueError(f"{path}: parameter {name} is missing")
+    for name in given:
+        if name not in PARAMETERS + OPTIONAL + SUPPLY:
+            raise ValueError(f"{path}: unknown parameter {name!r}")
+
+    values = {name: number(path, name, given[name]) for name in PARAMETERS + OPTIONAL if name in given}
+    for name in PARAMETERS + ("cload",):
+        if name in values and values[name] <= 0:
+            raise ValueError(f"{path}: {name} must be positive")
+
+    if any(name in given for name in SUPPLY):
+        curves = [given.get(name) for name in SUPPLY]
+        if not all(isinstance(curve, list) and len(curve) == len(curves[0]) for curve in curves):
+            raise ValueError(f"{path}: {', '.join(SUPPLY)} must be lists of the same length")
+        frequency, db, degrees = ([number(path, name, value) for value in curve] for name, curve in zip(SUPPLY, curves))
+        if len(frequency) < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+            raise ValueError(f"{path}: supply_frequency must hold two or more rising positive frequencies")
+        values["supply_frequency"] = np.array(frequency)
+        values["supply_open"] = 10 ** (np.array(db) / 20) * np.exp(1j * np.radians(degrees))
+        if not np.all(values["supply_open"]):
+            raise ValueError(f"{path}: supply_open_db is too low to hold as a float")
+    return Loop(**values)
+
+
+def save_loop(loop, path):
+    """The inverse of load_loop."""
+    given = {name: float(getattr(loop, name)) for name in PARAMETERS + OPTIONAL}
+    given["supply_frequency"] = np.asarray(loop.supply_frequency, dtype=float).tolist()
+    given["supply_open_db"] = (20 * np.log10(np.abs(loop.supply_open))).tolist()
+    given["supply_open_deg"] = np.degrees(np.unwrap(np.angle(loop.supply_open))).tolist()
+    with open(path, "w") as target:
+        json.dump(given, target, indent=1)
+
+
+def figures(loop):
+    """The closed loop's main figures, named as the model bench names its own."""
+    values = {
+        "gain": loop.dc_gain,
+        "bw_khz": loop.bandwidth() / 1e3,
+        "zout_dc_ohm": abs(loop.output_impedance(0.0)),
+        "zout_1meg_ohm": abs(loop.output_impedance(1e6)),
+    }
+    if np.any(loop.supply_open):
+        values["psrr_10k_db"] = -20 * np.log10(np.abs(loop.supply_transfer(1e4)))
+        values["psrr_1meg_db"] = -20 * np.log10(np.abs(loop.supply_transfer(1e6)))
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    return {name: float(value) for name, value in values.items()}
+
+
+def main(argv=None):
+    parser = Parser(description=__doc__)
+    parser.add_argument("parameters", help="JSON object of the loop's parameters in SI units: a0, p1, p2, beta, ro, "
+                        "and optionally offset, cload, and the supply path with the loop open (out/vdd) as "
+                        "supply_frequency, supply_open_db and supply_open_deg. Without a supply path no rejection "
+                        "is printed.")
+    args = parser.parse_args(argv)
+
+    # Overflow in extreme parameters shows up as a figure that is not finite, so numpy's warnings are muted.
+    try:
+        with np.errstate(all="ignore"):
+            results = figures(load_loop(args.parameters))
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

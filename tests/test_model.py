@@ -1,3 +1,8 @@
+import json
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -6,6 +11,8 @@ from sitbias import blockruns, model
 from sitbias.raw import RawFileError
 
 FREQUENCY = np.logspace(0, 9, 181)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SINGLE_POLE = os.path.join(ROOT, "tests", "cases", "model", "single_pole.json")
 
 
 def single_pole(a0=1e4, p1=100.0, beta=0.125, **extra):
@@ -84,6 +91,36 @@ def test_negative_noise_elsewhere_fails():
         model.output_noise(frequency, devices, np.ones(11), loop)
 
 
+def single_pole_response(frequency):
+    """|G|^2 of single_pole() in closed form: G0 / (1 + jf / fc) with fc = p1 (1 + beta A0)."""
+    return (1e4 / 1251) ** 2 / (1 + (frequency / 125100.0) ** 2)
+
+
+def single_pole_integral(f1, f2):
+    return (1e4 / 1251) ** 2 * 125100.0 * (np.arctan(f2 / 125100.0) - np.arctan(f1 / 125100.0))
+
+
+def test_noise_through_a_flat_transistor_gain():
+    frequency = np.logspace(1, 8, 701)
+    loop = single_pole()
+    devices = {"m.xdut.xcore.xota.xm_inp": np.full(701, 3e-16),
+               "m.xdut.xcore.xota.xm_inn": np.full(701, 1e-16)}
+    density, dropped = model.output_noise(frequency, devices, np.full(701, 7.9), loop)
+    assert not dropped
+    assert density == pytest.approx(4e-16 / 7.9**2 * single_pole_response(frequency), rel=1e-6)
+    assert model.integrate_density(frequency, density) == pytest.approx(4e-16 / 7.9**2 * single_pole_integral(10.0, 1e8), rel=1e-4)
+
+
+def test_noise_through_a_one_pole_transistor_gain():
+    # The transistors' gain 6 / (1 + jf / 40 kHz) shapes an input density of 1e-17 V^2/Hz, so
+    # the model's output must carry exactly 1e-17 |G|^2.
+    frequency = np.logspace(1, 8, 701)
+    transistor_gain = 6 / (1 + 1j * frequency / 4e4)
+    density = model.referred_to_model(frequency, 1e-17 * np.abs(transistor_gain) ** 2, transistor_gain, single_pole())
+    assert density == pytest.approx(1e-17 * single_pole_response(frequency), rel=1e-6)
+    assert model.integrate_density(frequency, density) == pytest.approx(1e-17 * single_pole_integral(10.0, 1e8), rel=1e-4)
+
+
 def test_device_totals_are_told_from_generators():
     names = ["frequency", "inoise_spectrum", "onoise.m.x1.m0", "onoise.m.x1.m0.id", "onoise.m.x1.m0.1overf",
              "onoise.r.x2.r0", "onoise.r.x2.r0.thermal", "onoise_spectrum"]
@@ -133,3 +170,135 @@ def test_unprinted_operating_point_fails(tmp_path):
     (tmp_path / "model_open.log").write_text("out_op_v = 2.25\n")
     with pytest.raises(blockruns.SimulationError, match="fb_op_v"):
         blockruns.build_loop(str(tmp_path))
+
+
+# COMMAND LINE
+
+def single_pole_file():
+    with open(SINGLE_POLE) as source:
+        return json.load(source)
+
+
+def figures_printed(text):
+    lines = [line.split(" = ") for line in text.splitlines()]
+    assert all(len(line) == 2 for line in lines), text
+    return {name: float(value) for name, value in lines}
+
+
+def test_single_pole_figures(capsys):
+    assert model.main([SINGLE_POLE]) == 0
+    printed = figures_printed(capsys.readouterr().out)
+    loop_10k = abs(1 + 1250 / (1 + 100j))
+    loop_1meg = abs(1 + 1250 / (1 + 1e4j))
+    expected = {
+        "gain": 1e4 / 1251,
+        "bw_khz": 100.0 * 1251 / 1e3,
+        "zout_dc_ohm": 80.0 / 1251,
+        "zout_1meg_ohm": 80.0 / abs(1 + 2j * np.pi * 1e6 * 80.0 * 5e-11) / loop_1meg,
+        "psrr_10k_db": -20 * np.log10(0.1 / loop_10k),
+        "psrr_1meg_db": 20 * np.log10(loop_1meg),
+    }
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_saved_loop_reads_back(tmp_path, capsys):
+    loop = model.load_loop(SINGLE_POLE)
+    model.save_loop(loop, tmp_path / "loop.json")
+    assert model.main([SINGLE_POLE]) == 0
+    original = figures_printed(capsys.readouterr().out)
+    assert model.main([str(tmp_path / "loop.json")]) == 0
+    assert figures_printed(capsys.readouterr().out) == pytest.approx(original, rel=1e-9)
+
+
+def test_no_supply_path_prints_no_rejection(tmp_path, capsys):
+    given = single_pole_file()
+    for name in ("supply_frequency", "supply_open_db", "supply_open_deg"):
+        del given[name]
+    (tmp_path / "loop.json").write_text(json.dumps(given))
+    assert model.main([str(tmp_path / "loop.json")]) == 0
+    assert list(figures_printed(capsys.readouterr().out)) == ["gain", "bw_khz", "zout_dc_ohm", "zout_1meg_ohm"]
+
+
+def changed(name, value):
+    given = single_pole_file()
+    given[name] = value
+    return json.dumps(given)
+
+
+def without(name):
+    given = single_pole_file()
+    del given[name]
+    return json.dumps(given)
+
+
+BAD_FILES = {
+    "not_json": ("a0 = 1e4\n", "not JSON"),
+    "array": ("[1e4, 100.0, 1e15, 0.125, 80.0]", "not a JSON object"),
+    "empty": ("", "not JSON"),
+    **{f"no_{name}": (without(name), f"parameter {name} is missing") for name in ("a0", "p1", "p2", "beta", "ro")},
+    "nan": (changed("p1", float("nan")), "p1 is NaN, not a finite number"),
+    "infinity": (changed("a0", float("inf")), "a0 is Infinity, not a finite number"),
+    "overflow": (changed("ro", 1e308).replace("1e+308", "1e999"), "ro is Infinity, not a finite number"),
+    "huge_integer": (changed("p2", 10**400), "p2 is 100000000000000000000000..., not a finite number"),
+    "string": (changed("beta", "0.125"), 'beta is "0.125", not a finite number'),
+    "boolean": (changed("beta", True), "beta is true, not a finite number"),
+    "null": (changed("ro", None), "ro is null, not a finite number"),
+    "list": (changed("a0", [1e4]), "a0 is [10000.0], not a finite number"),
+    "zero_pole": (changed("p1", 0.0), "p1 must be positive"),
+    "negative_beta": (changed("beta", -0.125), "beta must be positive"),
+    "unknown": (changed("a_0", 1e4), "unknown parameter 'a_0'"),
+    "short_supply": (changed("supply_open_db", [-100.0, 0.0]), "must be lists of the same length"),
+    "falling_supply": (changed("supply_frequency", [1e9, 1e5, 1.0]), "rising positive frequencies"),
+    "text_in_supply": (changed("supply_open_deg", [90.0, "90", 90.0]), 'supply_open_deg is "90", not a finite number'),
+    "half_supply": (without("supply_open_db"), "must be lists of the same length"),
+    "supply_underflow": (changed("supply_open_db", [-9000.0, 0.0, 0.0]), "supply_open_db is too low"),
+}
+
+
+def refused(capsys, argv):
+    status = model.main(argv)
+    captured = capsys.readouterr()
+    assert status != 0
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith("model: "), captured.err
+    return captured.err
+
+
+@pytest.mark.parametrize("case", BAD_FILES)
+def test_bad_parameter_file_is_refused(tmp_path, capsys, case):
+    text, reason = BAD_FILES[case]
+    path = tmp_path / "loop.json"
+    path.write_text(text)
+    assert reason in refused(capsys, [str(path)])
+    assert path.read_text() == text
+    assert os.listdir(tmp_path) == ["loop.json"]
+
+
+def test_binary_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "loop.json"
+    path.write_bytes(bytes(range(256)))
+    assert "not JSON" in refused(capsys, [str(path)])
+
+
+def test_missing_file_is_refused(tmp_path, capsys):
+    assert "No such file" in refused(capsys, [str(tmp_path / "absent.json")])
+
+
+def test_curve_file_of_the_model_bench_is_refused(capsys):
+    assert "a0 is missing" in refused(capsys, [os.path.join(ROOT, "tests", "cases", "model_example.json")])
+
+
+def test_no_argument_is_refused():
+    done = subprocess.run([sys.executable, "-m", "sitbias.model"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("model: "), done.stderr
+
+
+def test_help(capsys):
+    with pytest.raises(SystemExit) as stop:
+        model.main(["--help"])
+    assert stop.value.code == 0
+    assert "supply_open_db" in capsys.readouterr().out
