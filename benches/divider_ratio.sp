@@ -1,7 +1,7 @@
 sitbias divider_ratio: ratio of the divider alone, out driven, fb loaded by the pair's gate
 
 vout out 0 2.25
-xdut out fb 0 sitbias_divider
+xdut out fb 0 0 sitbias_divider
 cpair fb 0 200f                     $ about the gate of one 48/2 input pfet
 
 .control

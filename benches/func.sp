@@ -9,16 +9,17 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
 ven en_drive 0 pwl(0 0 20u 0 20.001u {vddl})
 ren en_drive en 1k
-vdac dac 0 pwl(0 0 1u 0.28125 80u 0.28125 81u 0.1875 100u 0.1875 200u 0.375 210u 0.375)
+vdac dac agnd pwl(0 0 1u 0.28125 80u 0.28125 81u 0.1875 100u 0.1875 200u 0.375 210u 0.375)
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sitbias
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sitbias
+cload out agnd 50p
 
 * The probe model is held at zero until 80 us so that the idle current is
 * not mixed with the probe's.
 vfactor factor 0 pwl(0 0 80u 0 81u 1)
-xprobe out 0 factor bench_probe
+xprobe out agnd factor bench_probe
 
 .control
 save v(out) v(dac) i(vdd) i(v.xprobe.vmeter)

@@ -6,16 +6,17 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
-vdac dac 0 0.28125
+vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sitbias
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sitbias
+cload out agnd 50p
 
 * Start the enable latch in its enabled state.
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
 vprobe_on factor 0 1
-xprobe out 0 factor bench_probe
+xprobe out agnd factor bench_probe
 
 .control
 save v(out) v(vdd) v(xdut.xcore.pg) v(xdut.xcore.xdiamond.ng)

@@ -8,13 +8,14 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
-vdac dac 0 dc 0.28125 ac 1
+vdac dac agnd dc 0.28125 ac 1
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sitbias
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sitbias
+cload out agnd 50p
 vprobe_on factor 0 0
-xprobe out 0 factor bench_probe
+xprobe out agnd factor bench_probe
 
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
 

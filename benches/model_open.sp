@@ -8,18 +8,19 @@ vdd vdd 0 dc {vdd} ac 0
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
-vdac dac 0 0.28125
+vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sense sitbias_core
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sense sitbias_core
+cload out agnd 50p
 
 * The loop is closed at DC through lbreak and open above about 1 mHz, so sense
 * carries only the injection and A(s) Hs(s) and Zo(s) share one operating point.
 lbreak out sense 1g
 cbreak sense drive 1
 vdrive drive 0 dc 0 ac 0
-itest 0 out dc 0 ac 0
+itest agnd out dc 0 ac 0
 
 .nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
 

@@ -9,11 +9,12 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 20u 0 21u {vddl})
 ven en_drive 0 pwl(0 0 41u 0 41.001u {vddl})
 ren en_drive en 1k
-vdac dac 0 pwl(0 0 20u 0 21u 0.28125)
+vdac dac agnd pwl(0 0 20u 0 21u 0.28125)
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sitbias
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sitbias
+cload out agnd 50p
 
 .control
 save v(out) v(xdut.xcore.pd) v(xdut.xcore.xdiamond.ng)

@@ -8,11 +8,12 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
-vdac dac 0 {vset / 8}
+vdac dac agnd {vset / 8}
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sense sitbias_core
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sense sitbias_core
+cload out agnd 50p
 
 * Start the enable latch in its enabled state.
 .nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
@@ -21,7 +22,7 @@ cload out 0 50p
 * The loop is broken between the output node and the divider's top. vinj
 * carries the voltage injection and iinj the current injection.
 vinj sense out dc 0 ac 0
-iinj 0 out dc 0 ac 0
+iinj agnd out dc 0 ac 0
 
 .control
 save v(out) v(sense) i(vinj)

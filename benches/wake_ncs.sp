@@ -9,11 +9,12 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 pwl(0 0 2u 0 2.001u {vddl})
 ren en_drive en 1k
-vdac dac 0 0.28125
+vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
-xdut vdd 0 vddl en ibias vin out sitbias
-cload out 0 50p
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sitbias
+cload out agnd 50p
 
 * The latch, n2's gate and the output start where power-down holds them, so that only
 * ncs is out of place.

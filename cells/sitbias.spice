@@ -1,17 +1,17 @@
 * sitbias top level
 
-.subckt sitbias vdd vss vddl en ibias vin out
-xcore vdd vss vddl en ibias vin out out sitbias_core
+.subckt sitbias vdd vss agnd vddl en ibias vin out
+xcore vdd vss agnd vddl en ibias vin out out sitbias_core
 .ends sitbias
 
 * The core brings the divider's top out as its own port, so that the stability
 * testbench can break the loop there.
-.subckt sitbias_core vdd vss vddl en ibias vin out sense
+.subckt sitbias_core vdd vss agnd vddl en ibias vin out sense
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss vin fb ncs bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg sitbias_diamond
-xdivider sense fb vss sitbias_divider
+xdivider sense fb agnd vss sitbias_divider
 
 * DEEP N-WELL POCKETS OF THE DIAMOND
 * Junction estimates. Extraction gives these junctions only as linear capacitance under
@@ -27,6 +27,7 @@ xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=260 $ 
 * WIRE ESTIMATES
 cw_out out vss 150f                 $ estimate: output bus to the probe pad
 cw_fb fb vss 25f                    $ estimate: divider tap to the pair
+cw_agnd agnd vss 40f                $ estimate: Kelvin line from the agnd pin to the divider
 cw_ncs ncs vss 40f                  $ estimate: CS drain to the diamond
 cw_pd pd vss 60f                    $ estimate: power-down line to every pull
 cw_pdb pdb vss 60f                  $ estimate

@@ -1,8 +1,9 @@
-.subckt sitbias_divider out fb vss
+.subckt sitbias_divider out fb ref vss
 
 * Sixteen equal half units, drawn in one row as seven upper, the two lower, seven upper,
 * so that both legs share the row's centroid. Each is 10 kOhm at 325 ohm/sq with 0.12 kOhm
-* of head, and the two units of the lower leg hold 497 um2 of body for 0.09% sigma.
+* of head, and the two units of the lower leg hold 497 um2 of body for 0.09% sigma. The lower
+* leg ends on ref, which the top level runs to agnd, so that no supply current flows in it.
 
 * UPPER LEG
 xupper1 out mid1 vss sky130_fd_pr__res_high_po w=2.85 l=87.165
@@ -22,7 +23,7 @@ xupper14 mid13 fb vss sky130_fd_pr__res_high_po w=2.85 l=87.165
 
 * LOWER LEG
 xlower1 fb low1 vss sky130_fd_pr__res_high_po w=2.85 l=87.165
-xlower2 low1 vss vss sky130_fd_pr__res_high_po w=2.85 l=87.165
+xlower2 low1 ref vss sky130_fd_pr__res_high_po w=2.85 l=87.165
 
 * DUMMIES
 xdummy1 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=87.165

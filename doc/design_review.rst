@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 and the plan and working each case by hand. A second review of the plan followed
 later, and a third covered the drawn core (L rows). The H rows are margins and
 statements found wrong on the first landing by runs outside the project's own
-testbenches. The table keeps every finding, what was done about it, and the bench, row,
+testbenches, and the K rows came from reading the drawn core and from such runs on
+it. The table keeps every finding, what was done about it, and the bench, row,
 planted fault or run that shows it. Runs outside CI are ``make offset300`` and
 ``make crossings``, whose report is doc/crossings.md.
 
@@ -199,3 +200,53 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        2.67 V, pin at 2.12 V, dc testbench).
      - ibias_headroom row (at least 1.5 V at every corner); the dc testbench at
        every crossing in ``make crossings``.
+   * - K1
+     - The divider's lower end returns to the core's vss, so any drop on vss
+       reaches out multiplied by 7. p2's 1.1 mA along the diamond's vss rail
+       moves out with the probe current, and ground noise from the logic
+       reaches out with a gain of 7.
+     - high
+     - The divider's lower end is its own port, ref, drawn as a labelled met2
+       riser, and the top level's new agnd pin runs to it as a Kelvin line.
+       Every testbench returns the DAC and the load to agnd. Ground rejection
+       at 1 MHz stays at 2.65 to 3.76 dB, because the Miller capacitor makes
+       the common-source stage follow vss above the loop's bandwidth, the same
+       choice that gives the supply its rejection. The datasheet requires vss
+       to be the analog section's own ground pad.
+     - ground testbench: ground_shift row (4.1 to 8.6 uV against 1 mV),
+       ground_rejection_10k row (37.5 to 40.8 dB against 30 dB) and the stretch
+       row ground_rejection_1meg (missed); the planted fault
+       divider_ref_to_vss, which returns ref to vss and fails ground_shift at
+       7.24 to 7.35 mV; LVS of the divider (signoff/divider.toml).
+   * - K2
+     - n1 and p1 do not share the output units' surroundings: their well edges
+       sit 1.5 um away with no neighbour at the output pitch, and their
+       centroids lie 25 and 66 um from their rows' centres.
+     - medium
+     - Not yet mended. The diamond is redrawn with each output row split in
+       two halves, its follower at the centre and dummies beside it and at the
+       row's ends, together with the output current limit's drawing work.
+     - To come: the diamond's row and LVS in signoff/diamond.toml after the
+       redraw.
+   * - K3
+     - out is the probe pad, yet the out-sourced pulls put n+ at out in bare
+       substrate 2 um from the sink, and p2's n-well at out has no guard. out
+       below -0.6 V injects into the substrate, and with the chip unpowered
+       out above vdd + 0.6 V back-powers vdd.
+     - medium
+     - Not yet mended. The pad testbenches come with the output current limit,
+       and the guards (the pulls moved into n1's pocket or ringed, a guard
+       around p2's well) with the next drawing work.
+     - To come: pad testbenches with out forced to -0.7 V and to vdd + 0.7 V,
+       and with vdd at 0 and the probe model on out.
+   * - K4
+     - In power-down n2's gate sits at vss while its drain sits at vdd, so its
+       oxide sees the whole supply, the device's 5.5 V rating with no room for
+       the 200 mV ripple.
+     - low
+     - The gate is not parked higher, because the pulls and the level shifter
+       see the whole supply in either state as well. The datasheet's absolute
+       maximum rating limits vdd, ripple included, to 5.5 V.
+     - oxide testbench and oxide_powerdown row: with vdd at 5.7 V the largest
+       gate-oxide voltage of any of the 167 MOSFETs is 5.70 V at every corner,
+       so no gate sees more than the supply.

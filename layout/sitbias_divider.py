@@ -136,6 +136,16 @@ def riser(cell, index, top, name):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, top - 0.3), layer=MET2_TEXT[0], texttype=MET2_TEXT[1]))
 
 
+def kelvin_riser(cell, index, top, name):
+    # The fb strap crosses this head in met2, so the head's met1 is carried past it first.
+    x0, x1 = unit_x(index) + 0.4, unit_x(index) + WIDTH - 0.4
+    y0, y1 = LENGTH + HEAD + 0.2, LENGTH + HEAD + 1.1
+    rect(cell, MET1, unit_x(index) + 0.02, LENGTH + HEAD - 0.5, unit_x(index) + WIDTH - 0.02, y1)
+    via_stack(cell, x0, y0, x1, y1)
+    rect(cell, MET2, x0, y0, x1, top)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, top - 0.3), layer=MET2_TEXT[0], texttype=MET2_TEXT[1]))
+
+
 def to_ring(cell, index, end, ring_edge):
     y0, y1 = head_y(end)
     ends = (ring_edge, y1 - 0.06) if end == "b" else (y0 + 0.06, ring_edge)
@@ -169,12 +179,11 @@ def build():
     for left in range(10, 16):
         link(cell, left, left + 1, "t" if left % 2 == 0 else "b")
 
-    # The last upper unit returns to fb at unit 8 in met2, over the chain heads and unit 9's vss head.
+    # The last upper unit returns to fb at unit 8 in met2, over the chain heads and unit 9's ref head.
     strap(cell, 8, 16, "t")
 
     # LOWER LEG
     link(cell, 8, 9, "b")
-    to_ring(cell, 9, "t", inner[3])
 
     # DUMMIES
     for index in (0, UNITS - 1):
@@ -185,6 +194,7 @@ def build():
     edge = inner[3] + RING + 0.5
     riser(cell, 1, edge, "out")
     riser(cell, 8, edge, "fb")
+    kelvin_riser(cell, 9, edge, "ref")
     cell.add(gdstk.Label("vss", (unit_x(13), inner[3] + RING / 2), layer=MET1_TEXT[0], texttype=MET1_TEXT[1]))
 
     return lib, cell

@@ -1,12 +1,11 @@
 """Ramp integral nonlinearity of the driver against its end-point line."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from sitbias.raw import RawFileError, read_raw
+from sitbias.raw import RawFileError, read_raw, run_file
 
 VIN_LOW = 0.1875
 VIN_HIGH = 0.375
@@ -43,13 +42,10 @@ def main(argv=None):
     parser.add_argument("--trace", default="v(out)")
     args = parser.parse_args(argv)
 
-    path = args.raw
+    path = run_file(args.raw, "inl.raw")
     if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("inl: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "inl.raw")
+        print("inl: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
 
     try:
         vin, waves = read_raw(path, [args.trace])

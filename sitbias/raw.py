@@ -8,6 +8,14 @@ class RawFileError(RuntimeError):
     pass
 
 
+def run_file(given, name):
+    """The file named on the command line, else NAME in the folder of the signoff run, else None."""
+    if given:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    return os.path.join(folder, name) if folder else None
+
+
 def read_raw(path, traces):
     """Return the sweep axis and the named traces of an ngspice raw file as real arrays."""
     names, waves = read_all(path, finite=False)

@@ -14,6 +14,8 @@ g5v0d10v5 devices and res_high_po feedback resistors. It amplifies the 187.5 to 
         (-)  PMOS pair, mirror,    p1 n1 followers   |
          |   Miller CS stage       n2 p2 output pair |
          +------fb------[ sitbias_divider 14 : 2 ]---+
+                                  |
+ agnd (DAC ground) ---------------+ ref
 ```
 
 The error amplifier has a PMOS input pair with an NMOS mirror load, followed by an NMOS common-source stage
@@ -22,7 +24,8 @@ the NMOS follower n1 set the gates of the NMOS output follower n2 and the PMOS o
 is 8 copies of n1 and p2 is 8 copies of p1, with all four bodies tied to source, the output pair idles at 8
 times the follower current at any output level. n1 and n2 sit in their own p-wells in deep n-well. The
 resistive divider of sixteen equal res_high_po half units, fourteen above fb and two below, closes the loop
-with a gain of 8.
+with a gain of 8. Its lower end, ref, returns on its own line to agnd, the DAC's ground, so the drop that the
+output current makes on vss stays out of the gain.
 
 The diamond with its output pair and the divider are drawn, because their matching, wells and wiring set
 the gain, the idle current and the supply rejection. Every row is simulated with both blocks extracted. The
@@ -38,7 +41,8 @@ is the product's datasheet.
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | vdd | supply | 4.5 to 5.5 V | shared with the chip's logic |
-| vss | ground | 0 V | |
+| vss | ground | 0 V | the analog section's own ground pad, never the logic's (see Ground and supply limits) |
+| agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end; carries no supply current |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
 | ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.63 to 2.36 V with 10 uA over the corners and crossings, so the chip's sink must work down to 1.6 V; 0 V in power-down |
@@ -74,12 +78,18 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
 | Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
+| Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.6 uV | ss_hot | extracted core |
+| Ground rejection at 10 kHz, vss against agnd (own row) | at least 30 dB | 37.5 dB | ss_hot | extracted core |
+| Ground rejection at 1 MHz (own stretch row) | at least 30 dB | 2.65 dB, missed | ss_hot | extracted core |
+| Largest gate-oxide voltage in power-down, vdd at 5.7 V (own row) | at most 5.75 V | 5.70 V | every corner | extracted core |
 
+The last four rows are taken by the ground and oxide testbenches described below. Ground rejection at 1 MHz
+is a stretch row, printed by signoff and gating nothing, and it is missed at every corner (2.65 to 3.76 dB).
 The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
 the corners and the crossings (doc/crossings.md).
 
 Each drawn block also signs off alone, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS
-match and one row on its extracted netlist at the same four corners (runs of 2026-12-22):
+match and one row on its extracted netlist at the same four corners (runs of 2026-12-23):
 
 | Configuration | Row | Limit | Extracted | Cell |
 |---|---|---|---|---|
@@ -87,36 +97,68 @@ match and one row on its extracted netlist at the same four corners (runs of 202
 | signoff/divider.toml | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 63.9 x 96.2 um |
 | signoff/divider.toml | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
 
-The diamond's row is its own: the output pair idles at 8 x 50 uA and the two followers draw 50 uA each, so a
-pair three times its size reads about 1.3 mA. The divider's 0.5% is its share of the 1% gain budget, and one
-unit's sigma is about 0.09%.
+The diamond's row is its own: the output pair idles at 8 x 50 uA and the two followers draw 50 uA each, so by
+the same count a pair three times its size would draw about 1.3 mA. The divider's 0.5% is its share of the 1%
+gain budget. Its 30 samples in that run spread with a sigma of 0.092% of the ratio.
+
+## Ground and supply limits
+
+The divider's lower end, ref, returns to agnd on its own line, and agnd must be the DAC's ground, carrying no
+supply current. With 1 Ohm in series with the power vss, the output moves by 4.1 to 8.6 uV as the probe
+current goes from -1 to +1 mA (ground testbench, signoff run of 2026-12-23, extracted core). With the divider
+returned to vss instead, it moves by 7.24 to 7.35 mV (the planted fault divider_ref_to_vss in the same run).
+A signal between vss and agnd is rejected by 37.5 to 40.8 dB at 10 kHz but by only 2.65 to 3.76 dB at 1 MHz.
+Above the loop's bandwidth the Miller capacitor makes the NMOS common-source stage follow vss, which is the
+same choice that gives the supply its rejection. vss must therefore be the analog section's own ground pad,
+never the logic's.
+
+In power-down n2's gate is pulled to vss while its drain sits at vdd, and the pulls and the level shifter see
+the whole supply in either state. With vdd at 5.7 V (5.5 V and the peak of 200 mV of ripple) the largest
+gate-oxide voltage of the 167 MOSFETs is 5.70 V at every corner (oxide testbench, same run), so no gate sees
+more than the supply, and 50 devices see all of it (counted from the tt table of that run). The g5v0d10v5
+gate oxide is rated for 5.5 V, so vdd with its ripple must stay at or below 5.5 V.
 
 ## Planted faults
 
 Each planted fault is a patch that signoff applies to a copy of the project, and each must fail its row
-(`signoff run` of 2026-12-23 and, for the divider, of 2026-12-22):
+(`signoff run` of 2026-12-23):
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | iq_24x | the output pair built three times too large, in the schematic and the drawing | iq | 1.60 mA at tt |
 | model_bp_to_vss | bp's 10 pF bypass capacitor returned to vss instead of vdd | model_psrr_1meg | 6.5 to 11.6 dB over the corners |
-| divider_fb_tap | the fb tap drawn one unit along the row | LVS of the divider | the ratio falls to 1.6 |
+| divider_ref_to_vss | the divider's lower end returned to vss instead of agnd | ground_shift | 7.24 to 7.35 mV over the corners |
+| divider_fb_tap | the fb tap drawn one unit along the row | LVS of the divider | LVS fails; by count of units the ratio would fall to 16/10 = 1.6 |
 
 ## Using the repository
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, the
-sky130A PDK under $PDK_ROOT and Python 3.11. `make deps` installs the Python packages of requirements.txt;
-PlasmaPy 2025.8.0 is among them only for a unit test that checks the model's swept-probe analysis. Only a last line of SIGNOFF PASS is signed off. While rows or
-parts of the specification are still open they are listed in signoff/pending, and a run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic,
+netgen, KLayout, the sky130A PDK and Python 3.11. PDK_ROOT must name the folder that holds sky130A (here
+/opt/pdk), and every command that simulates or draws needs it: `make signoff`, `make sim`, `make crossings`,
+`make offset300` and the gm/ID tables. `make test` and `make datasheet` do not. `make deps` installs the Python
+packages of requirements.txt; PlasmaPy 2025.8.0 is among them only for a unit test that checks the model's
+swept-probe analysis.
+
+Only a last line of SIGNOFF PASS is signed off. While rows or parts of the specification are still open they
+are listed in signoff/pending, and a run ends SIGNOFF OPEN. signoff takes no pending row for a stretch row,
+so a missed stretch row is listed there as a comment. The lock check compares signoff/sitbias.limits.toml
+with the locked copy in ../shared/lock when that folder is present beside the clone.
+
+signoff's own table (spec/table.md) labels every row "met on the schematic", because the OTA, bias block and
+level shifter have no layout yet. The diamond and the divider are still simulated from their extracted
+netlists in every testbench, as build/signoff/sitbias/netlists/ shows, so this README and the datasheet call
+the source "extracted core".
 
 On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ |
-| `make test` | installs the Python packages and runs the unit tests |
+| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ (about 4 minutes on 8 cores) |
+| `make test` | installs the Python packages and runs the unit tests (under a minute) |
 
-`make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. `make layout` writes
+`make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. The model testbench saves
+the loop's parameters at each corner, and `python3 -m sitbias.model build/signoff/sitbias/spec/model/tt/loop.json`
+prints the model's gain, bandwidth, output impedance and supply rejection from them. `make layout` writes
 build/gds/CELL.gds for each drawn block, and `make pictures` remakes doc/sitbias_diamond.png and
 doc/sitbias_divider.png from them. `make datasheet` remakes the datasheet's plots (doc/datasheet_*.png) from
 the folders of the last `make signoff`. CI runs `.ci/run`, which calls both set-up commands, remakes the
@@ -127,17 +169,18 @@ datasheet's plots to check that the run left every curve they need, prints signo
 | cells/ | one subcircuit a block, and sitbias.spice, the top level that the testbenches include |
 | layout/ | one gdstk script for each drawn block, and plot.py, which draws the layout pictures |
 | benches/ | ngspice testbenches, one for each row of the specification, the drawn blocks' own rows, ota_margin and wake_ncs, and the fixture (bias sink, probe model) |
-| sitbias/ | gm/ID table builder, raw-file reader, the nonlinearity fit, the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
+| sitbias/ | gm/ID table builder, raw-file reader, the nonlinearity fit, the gate-oxide survey (oxide.py), the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
 | signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
 | crossings/ | the configuration of the corner crossings, which includes the driver's |
-| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, divider_fb_tap) |
+| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, divider_ref_to_vss, divider_fb_tap) |
 | doc/ | the datasheet and its plots, design review, design failures, the crossing report and the layout pictures |
 
 ## Testbenches
 
 Every testbench includes the top level. vin is driven through 2 kOhm, en through 1 kOhm from a vddl driver,
 and the ibias pin is loaded by a cascoded kit NMOS mirror that sinks 10 uA, with 10 MOhm and 1 pF to vss. The
-output carries 50 pF. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) - 1 mA below 3.0 V and
+output carries 50 pF. The DAC, the 50 pF and the probe model return to agnd, and the supplies, the enable
+driver and the bias sink to vss. The two meet at the testbench's ground, except in the ground testbench. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) - 1 mA below 3.0 V and
 +1 mA above, so -1.0 mA at 1.5 V and +1.0 mA at 3.0 V.
 
 | Testbench | Stimulus | Figures |
@@ -150,6 +193,8 @@ output carries 50 pF. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) 
 | step | 200 mV, 1 MHz square wave on vdd | peak_mv |
 | func | power-up, idle at 2.25 V with the probe held at zero, then a 100 us ramp into the probe | iq_ma, idle_probe_ma, err_mv |
 | startup | vdd ramp, vddl 10 us later, en 20 us after that | off_mv, wake_us, peaks of out, n2's gate and pd |
+| ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; DC sweep of a -1 to +1 mA load, then AC | ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db |
+| oxide | power-down operating point with vdd 200 mV above the row's 5.5 V, surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices, and the worst device's name as ngspice cuts it |
 | diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm | supply_ma at out = 2.25 V |
 | divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
 | ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
@@ -177,7 +222,9 @@ diamond and divider extracted, on this revision:
 - p2's gate is shorted to the output in power-down rather than pulled to vdd, because its gate lies over its own
   well, which is the output.
 - bp is bypassed to vdd by 10 pF, thirty times its gate-drain load, because its tracking of vdd above the
-  loop's crossover sets the supply-step peak (12.9 mV with 3 pF, 8.9 mV with 10 pF at tt).
+  loop's crossover sets the supply-step peak. With 3 pF the step was 11.9 to 13.8 mV over the corners (step
+  testbench, schematic, recorded in doc/failures.md); with 10 pF it is 7.5 to 9.4 mV (signoff run of
+  2026-12-23, extracted core).
 - The pfet_g5v0d10v5 model does not scale with width across its bins, so every PMOS current source is built
   from repeated w=10 um units, and every drawn finger of a wide device is at least 20 um, inside the bin of its
   schematic device.

@@ -8,7 +8,8 @@ rejection is its main figure. The IP is built in SKY130 with g5v0d10v5 devices a
 The error amplifier has a PMOS input pair with an NMOS mirror load and a Miller-compensated NMOS common-source
 stage. It drives a MOS diamond buffer whose output pair (n2 and p2, eight copies of the followers n1 and p1,
 bodies tied to source) idles at 8 x 50 uA at any output level. A divider of sixteen equal res_high_po units,
-fourteen above fb and two below, closes the loop. A cross-coupled 1.8 V to 5 V level shifter powers the driver
+fourteen above fb and two below, closes the loop, and its lower end returns on its own line to agnd, the DAC's
+ground. A cross-coupled 1.8 V to 5 V level shifter powers the driver
 down and returns the output to vss through the divider.
 
 ## Ports
@@ -16,7 +17,8 @@ down and returns the output to vss through the divider.
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | vdd | supply | 4.5 to 5.5 V | shared with the chip's logic |
-| vss | ground | 0 V | |
+| vss | ground | 0 V | the analog section's own ground pad, never the logic's |
+| agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end; carries no supply current |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
 | ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.63 to 2.36 V over the corners and crossings, so the chip's sink must work down to 1.6 V; 0 V in power-down |
@@ -32,6 +34,20 @@ down and returns the output to vss through the divider.
 | Temperature | -20 to 85 C |
 | Load | 50 pF and the probe, -1 to +1 mA |
 | Bias | 10 uA drawn from ibias by the chip's sink |
+| Ground | vss and agnd within 50 mV, vss the analog section's own pad |
+
+## Absolute maximum ratings
+
+| Quantity | Rating | Reason |
+|---|---|---|
+| vdd, ripple and transients included | 5.5 V | the g5v0d10v5 gate oxide is rated for 5.5 V, and in power-down n2's gate, the pulls and the level shifter see the whole supply |
+
+The oxide testbench holds the driver in power-down with vdd at 5.7 V (5.5 V and the peak of 200 mV of
+ripple) and surveys every MOSFET's gate-to-source, gate-to-drain and gate-to-body voltage. The largest is
+5.70 V at every corner, so no gate sees more than the supply, but 50 of the 167 devices see all of it (signoff
+run of 2026-12-23, extracted core; the count is from its tt table). A supply whose ripple rides above 5.5 V
+therefore overstresses those gates. The ratings of the probe pad (out forced beyond the rails, and the chip
+unpowered with the plasma present) are not yet characterised.
 
 The rows are judged at tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C), ss_cold (4.5 V, -20 C) and ff_cold (5.5 V,
 -20 C), with res and cap at the process's side, and 30 mismatch samples at tt for the gain and offset rows.
@@ -64,9 +80,13 @@ from block runs at the same corner (see Model below).
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
 | Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
+| Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.6 uV | ss_hot | extracted core |
+| Ground rejection at 10 kHz, vss against agnd (own row) | at least 30 dB | 37.5 dB | ss_hot | extracted core |
+| Ground rejection at 1 MHz (own stretch row) | at least 30 dB | 2.65 dB, missed | ss_hot | extracted core |
+| Largest gate-oxide voltage in power-down, vdd at 5.7 V (own row) | at most 5.75 V | 5.70 V | every corner | extracted core |
 
 Each drawn block also signs off alone, with zero DRC errors, an LVS match and one row on its extracted netlist
-at the same corners (`signoff run` of signoff/diamond.toml and signoff/divider.toml, 2026-12-22):
+at the same corners (`signoff run` of signoff/diamond.toml and signoff/divider.toml, 2026-12-23):
 
 | Block | Row | Limit | Extracted | Cell |
 |---|---|---|---|---|
@@ -86,8 +106,20 @@ The closed loop is flat to within 0.1 dB up to 100 kHz and falls 3 dB at 663 kHz
 
 ![Supply rejection against frequency](datasheet_psr.png)
 
-Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does, and flattens between
-about 32 and 38 dB from 1 to 10 MHz. The supply-step figure below shows the same path in the time domain.
+Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does. It is 36.8 to 38.7 dB at
+1 MHz and still falls slowly above, to 30.3 (ss_hot) to 32.3 dB (ff_cold) at 10 MHz (psr testbench, signoff
+run of 2026-12-23, extracted core). The supply-step figure below shows the same path in the time domain.
+
+## Ground
+
+The loop is referred to agnd, so the drop that the output current makes on vss stays out of the gain. With
+1 Ohm in series with the power vss, the output moves by 4.1 to 8.6 uV as the probe current goes from -1 to
++1 mA. Returned to vss instead, the divider would move it by 7.24 to 7.35 mV (the planted fault
+divider_ref_to_vss). A signal between vss and agnd is rejected by 37.5 to 40.8 dB at 10 kHz, but by only
+2.65 to 3.76 dB at 1 MHz (ground testbench, signoff run of 2026-12-23, extracted core). Above the loop's
+bandwidth the Miller capacitor makes the NMOS common-source stage follow vss, which is the same choice that
+gives the supply its rejection. vss must therefore be the analog section's own ground pad, never shared with
+the logic, whose ground bounce would otherwise reach the probe almost whole above 1 MHz.
 
 ![Output for a 200 mV, 1 MHz square wave on vdd](datasheet_step.png)
 

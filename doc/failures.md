@@ -144,3 +144,34 @@ saved for Noise analysis"), and the operating point that followed failed to conv
 noise.raw. The noise analysis now runs first, before any save list, with `set sqrnoise` so that each
 device's density is in V^2/Hz and a negative one stays visible. The model testbench also scans each ngspice
 log for errors and aborted analyses and exits non-zero on any.
+
+## Driver: the divider's ground carried the output current
+
+The divider's lower end was tied to the core's vss, which also carries p2's current. With 1 Ohm in series with
+the power vss, the output moved by 7.24 to 7.35 mV as the probe current went from -1 to +1 mA, and a signal
+between vss and the DAC's ground reached the output with 16.9 dB of gain at 10 kHz (ground testbench with the
+divider on vss, ss_hot, extracted core, `signoff sim` of 2026-12-23). The divider's lower end is now its own
+port, ref, which the top level runs to the new agnd pin as a Kelvin line. The shift is 4.1 to 8.6 uV and the
+rejection at 10 kHz 37.5 to 40.8 dB (signoff run of 2026-12-23). The old wiring is kept as the planted fault
+divider_ref_to_vss.
+
+## Driver: ground rejection at 1 MHz is a few dB
+
+The stretch row ground_rejection_1meg reads 2.65 to 3.76 dB against its 30 dB (signoff run of 2026-12-23,
+extracted core). Above the loop's bandwidth the Miller capacitor ties ncs to out1, and the NMOS common-source
+stage then holds ncs, and the output with it, at a fixed height above vss. That is the same choice that gives
+the supply its rejection, so it is not traded away. The datasheet requires vss to be the analog section's own
+ground pad instead, and the row stays printed as missed.
+
+## Ground testbench: the shift read in whole microvolts
+
+The first ground testbench took the output at -1 and +1 mA with meas, which keeps seven significant digits,
+so a 2.25 V output resolved only 1 uV and the shift printed as 6 or 9 uV exactly. It now takes the peak-to-peak
+of the swept output vector, which gives 5.78 uV at tt.
+
+## Datasheet plots: the run's own values.csv was refused
+
+A check added to the datasheet script required each place in values.csv to begin with a corner name and a
+space, and refused the offset row's "tt, 3sigma of 30 samples" from a real run, after the unit tests had
+passed on a case file without such a row. The corner may now be followed by a comma, and the test case holds
+a sample, an at-value and a statistic row as signoff writes them.
