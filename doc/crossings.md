@@ -52,9 +52,9 @@ A figure past the limit of its row is marked in bold.
 | slow_cold_passives_low | 87.581 | 38.62 | 31.908 |
 | fast_hot_passives_high | 83.009 | 36.593 | 30.825 |
 | nfast_pslow_hot | 83.961 | 36.636 | 30.795 |
-| nslow_pfast_hot | 83.73 | 36.303 | 29.963 |
+| nslow_pfast_hot | 83.73 | 36.302 | 29.963 |
 | nfast_pslow_cold | 83.537 | 38.207 | 32.555 |
-| nslow_pfast_cold | 84.548 | 38.26 | 32.073 |
+| nslow_pfast_cold | 84.548 | 38.26 | 32.072 |
 | nslow_pfast_cold_vddl_low | 84.548 | 38.264 | 32.072 |
 
 ### step
@@ -74,26 +74,26 @@ A figure past the limit of its row is marked in bold.
 | Corner | vset | pm_deg | crossover_khz | gain_margin_db |
 |---|---|---|---|---|
 | slow_cold_passives_low | 1.5 | 85.43 | 909.1 | 27.754 |
-| slow_cold_passives_low | 2.25 | 85.429 | 918.64 | 27.619 |
+| slow_cold_passives_low | 2.25 | 85.429 | 918.64 | 27.62 |
 | slow_cold_passives_low | 3 | 85.41 | 918.09 | 27.634 |
 | fast_hot_passives_high | 1.5 | 85.228 | 606.01 | 28.091 |
 | fast_hot_passives_high | 2.25 | 85.208 | 610.49 | 28.017 |
 | fast_hot_passives_high | 3 | 85.189 | 610.65 | 28.021 |
 | nfast_pslow_hot | 1.5 | 85.309 | 668 | 27.495 |
-| nfast_pslow_hot | 2.25 | 85.292 | 673.75 | 28.072 |
-| nfast_pslow_hot | 3 | 85.273 | 673.91 | 27.412 |
+| nfast_pslow_hot | 2.25 | 85.291 | 673.75 | 28.073 |
+| nfast_pslow_hot | 3 | 85.272 | 673.91 | 27.412 |
 | nslow_pfast_hot | 1.5 | 85.239 | 675.41 | 27.426 |
 | nslow_pfast_hot | 2.25 | 85.205 | 682.85 | 27.314 |
 | nslow_pfast_hot | 3 | 85.179 | 683.24 | 27.317 |
-| nfast_pslow_cold | 1.5 | 85.397 | 800.26 | 28.015 |
+| nfast_pslow_cold | 1.5 | 85.397 | 800.26 | 28.016 |
 | nfast_pslow_cold | 2.25 | 85.406 | 813.22 | 27.801 |
-| nfast_pslow_cold | 3 | 85.401 | 816.33 | 27.756 |
-| nslow_pfast_cold | 1.5 | 85.327 | 818.66 | 27.787 |
+| nfast_pslow_cold | 3 | 85.401 | 816.33 | 27.757 |
+| nslow_pfast_cold | 1.5 | 85.326 | 818.66 | 27.787 |
 | nslow_pfast_cold | 2.25 | 85.32 | 827.81 | 27.652 |
-| nslow_pfast_cold | 3 | 85.311 | 830.99 | 27.61 |
-| nslow_pfast_cold_vddl_low | 1.5 | 85.327 | 818.66 | 27.787 |
+| nslow_pfast_cold | 3 | 85.311 | 830.99 | 27.611 |
+| nslow_pfast_cold_vddl_low | 1.5 | 85.326 | 818.66 | 27.787 |
 | nslow_pfast_cold_vddl_low | 2.25 | 85.32 | 827.81 | 27.652 |
-| nslow_pfast_cold_vddl_low | 3 | 85.311 | 830.99 | 27.61 |
+| nslow_pfast_cold_vddl_low | 3 | 85.311 | 830.99 | 27.611 |
 
 The least phase margin is 85.179 degrees, at nslow_pfast_hot vset=3.
 
@@ -101,20 +101,20 @@ The least phase margin is 85.179 degrees, at nslow_pfast_hot vset=3.
 
 | Corner | vdd | off_mv | wake_us | peak_after_v |
 |---|---|---|---|---|
-| slow_cold_passives_low | 4.5 | 35.312 | 2.8082 | 2.2568 |
+| slow_cold_passives_low | 4.5 | 35.31 | 2.805 | 2.2568 |
 | slow_cold_passives_low | 5.5 | 42.079 | 2.7079 | 2.2564 |
-| fast_hot_passives_high | 4.5 | 33.089 | 3.3125 | 2.25 |
-| fast_hot_passives_high | 5.5 | 39.448 | 3.1863 | 2.25 |
-| nfast_pslow_hot | 4.5 | 29.395 | 3.1363 | 2.2498 |
+| fast_hot_passives_high | 4.5 | 33.085 | 3.3125 | 2.25 |
+| fast_hot_passives_high | 5.5 | 39.446 | 3.1863 | 2.25 |
+| nfast_pslow_hot | 4.5 | 29.394 | 3.1363 | 2.2498 |
 | nfast_pslow_hot | 5.5 | 35.021 | 3.0391 | 2.2498 |
-| nslow_pfast_hot | 4.5 | 42.396 | 2.968 | 2.2507 |
-| nslow_pfast_hot | 5.5 | 50.404 | 2.8752 | 2.2507 |
-| nfast_pslow_cold | 4.5 | 27.77 | 3.1843 | 2.2516 |
-| nfast_pslow_cold | 5.5 | 33.24 | 3.0737 | 2.2514 |
-| nslow_pfast_cold | 4.5 | 40.527 | 2.9923 | 2.2565 |
-| nslow_pfast_cold | 5.5 | 48.282 | 2.8621 | 2.256 |
-| nslow_pfast_cold_vddl_low | 4.5 | 40.527 | 2.9798 | 2.2566 |
-| nslow_pfast_cold_vddl_low | 5.5 | 48.282 | 2.9348 | 2.2565 |
+| nslow_pfast_hot | 4.5 | 42.383 | 2.968 | 2.2507 |
+| nslow_pfast_hot | 5.5 | 50.393 | 2.8752 | 2.2507 |
+| nfast_pslow_cold | 4.5 | 27.77 | 3.134 | 2.2516 |
+| nfast_pslow_cold | 5.5 | 33.24 | 3.0742 | 2.2514 |
+| nslow_pfast_cold | 4.5 | 40.519 | 2.9923 | 2.2565 |
+| nslow_pfast_cold | 5.5 | 48.275 | 2.8621 | 2.256 |
+| nslow_pfast_cold_vddl_low | 4.5 | 40.519 | 2.9797 | 2.2566 |
+| nslow_pfast_cold_vddl_low | 5.5 | 48.275 | 2.9347 | 2.2565 |
 
 ### inl
 
@@ -129,8 +129,8 @@ The least phase margin is 85.179 degrees, at nslow_pfast_hot vset=3.
 
 | Corner | ncs_at_en_v | out_before_en_v | peak_after_v | wake_us |
 |---|---|---|---|---|
-| ff_cold | 3.3315e-05 | 0.0832 | 2.2527 | 2.4828 |
-| ss_hot | 1.2978e-05 | 0.067543 | 2.2504 | 3.6401 |
+| ff_cold | 3.3353e-05 | 0.0832 | 2.2527 | 2.4828 |
+| ss_hot | 1.2977e-05 | 0.067543 | 2.2504 | 3.6401 |
 | nslow_pfast_cold_vddl_low | -4.3089e-05 | 0.080779 | 2.2587 | 2.9649 |
 
 ### ota_margin
