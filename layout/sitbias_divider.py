@@ -4,6 +4,7 @@ from pathlib import Path
 import gdstk
 
 # LAYERS
+NWELL = (64, 20)
 POLY = (66, 20)
 POLY_RES = (66, 13)
 LICON = (66, 44)
@@ -15,6 +16,7 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_TEXT = (69, 5)
 TAP = (65, 44)
+NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 RPM = (86, 20)
@@ -27,9 +29,10 @@ GAP = 0.48
 PITCH = WIDTH + GAP
 UNITS = 18
 
-# TAP RING
-CLEARANCE = 1.5              # poly to tap
+# TAP RINGS
+CLEARANCE = 0.8              # poly to n-tap
 RING = 0.6
+WELL_MARGIN = 0.4            # n-well past the n-tap, and on to the p-tap
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -85,7 +88,7 @@ def via_stack(cell, x0, y0, x1, y1):
             rect(cell, VIA, vx, vy, vx + 0.15, vy + 0.15)
 
 
-# SUBSTRATE TAP RING
+# TAP RING
 def tap_side(cell, x0, y0, x1, y1):
     rect(cell, TAP, x0, y0, x1, y1)
     rect(cell, LI, x0, y0, x1, y1)
@@ -102,16 +105,16 @@ def tap_side(cell, x0, y0, x1, y1):
                 rect(cell, cut, across, start, across + 0.17, start + 0.17)
 
 
-def tap_ring(cell, x0, y0, x1, y1):
+def tap_ring(cell, x0, y0, x1, y1, implant):
     tap_side(cell, x0 - RING, y0 - RING, x1 + RING, y0)
     tap_side(cell, x0 - RING, y1, x1 + RING, y1 + RING)
     tap_side(cell, x0 - RING, y0, x0, y1)
     tap_side(cell, x1, y0, x1 + RING, y1)
     grow = 0.125
-    rect(cell, PSDM, x0 - RING - grow, y0 - RING - grow, x1 + RING + grow, y0 + grow)
-    rect(cell, PSDM, x0 - RING - grow, y1 - grow, x1 + RING + grow, y1 + RING + grow)
-    rect(cell, PSDM, x0 - RING - grow, y0, x0 + grow, y1)
-    rect(cell, PSDM, x1 - grow, y0, x1 + RING + grow, y1)
+    rect(cell, implant, x0 - RING - grow, y0 - RING - grow, x1 + RING + grow, y0 + grow)
+    rect(cell, implant, x0 - RING - grow, y1 - grow, x1 + RING + grow, y1 + RING + grow)
+    rect(cell, implant, x0 - RING - grow, y0, x0 + grow, y1)
+    rect(cell, implant, x1 - grow, y0, x1 + RING + grow, y1)
 
 
 # WIRING
@@ -164,9 +167,19 @@ def build():
     rect(cell, RPM, -0.2, -HEAD - 0.2, row_right + 0.2, LENGTH + HEAD + 0.2)
     rect(cell, PSDM, -0.11, -HEAD - 0.11, row_right + 0.11, LENGTH + HEAD + 0.11)
 
-    # TAP RING
-    inner = (-CLEARANCE, -HEAD - CLEARANCE, row_right + CLEARANCE, LENGTH + HEAD + CLEARANCE)
-    tap_ring(cell, *inner)
+    # N-WELL AT REF
+    # The well sits at ref, near 0 V, so it is a low-voltage well with no hvi, and every 5 V
+    # n-well of the macro must keep 2.0 um from it. Its margin over the n-tap is kept above the
+    # 5 V value, so the taps stay legal if the macro's hvi is drawn over the whole well.
+    well_ring = (-CLEARANCE, -HEAD - CLEARANCE, row_right + CLEARANCE, LENGTH + HEAD + CLEARANCE)
+    tap_ring(cell, *well_ring, NSDM)
+    well = (well_ring[0] - RING - WELL_MARGIN, well_ring[1] - RING - WELL_MARGIN,
+            well_ring[2] + RING + WELL_MARGIN, well_ring[3] + RING + WELL_MARGIN)
+    rect(cell, NWELL, *well)
+
+    # SUBSTRATE TAP RING
+    inner = (well[0] - WELL_MARGIN, well[1] - WELL_MARGIN, well[2] + WELL_MARGIN, well[3] + WELL_MARGIN)
+    tap_ring(cell, *inner, PSDM)
 
     # UPPER LEG, LEFT HALF
     for left in range(1, 7):
@@ -185,10 +198,11 @@ def build():
     # LOWER LEG
     link(cell, 8, 9, "b")
 
-    # DUMMIES
+    # DUMMIES AND WELL TIE
     for index in (0, UNITS - 1):
-        to_ring(cell, index, "b", inner[1])
-        to_ring(cell, index, "t", inner[3])
+        to_ring(cell, index, "b", well_ring[1])
+        to_ring(cell, index, "t", well_ring[3])
+    to_ring(cell, 9, "t", well_ring[3])
 
     # PORTS
     edge = inner[3] + RING + 0.5
@@ -207,3 +221,5 @@ if __name__ == "__main__":
     lib.write_gds(str(target))
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{target}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    well = next(p for p in cell.polygons if (p.layer, p.datatype) == NWELL)
+    print(f"junction estimate nwell area_um2={well.area():.1f} perim_um={well.perimeter():.1f}")
