@@ -19,5 +19,12 @@ cload out agnd 50p
 op
 echo "supply_v = $&v(vdd)"
 show m : vgs vds vbs > oxide.txt
+
+* The OTA's pulls have their source at agnd and their gate at pd, so agnd at the bottom of its
+* range adds its offset to their oxide voltage.
+alter vagnd = -0.05
+op
+echo "agnd_low_v = $&v(agnd)"
+show m : vgs vds vbs > oxide_agnd_low.txt
 .endc
 .end

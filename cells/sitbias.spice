@@ -9,7 +9,7 @@ xcore vdd vss agnd vddl en ibias vin out out sitbias_core
 .subckt sitbias_core vdd vss agnd vddl en ibias vin out sense
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
-xota vdd vss vin fb ncs bp bpc pd pd_lv sitbias_ota
+xota vdd vss agnd vin fb ncs bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg sitbias_diamond
 xdivider sense fb agnd vss sitbias_divider
 
@@ -23,6 +23,17 @@ xdivider sense fb agnd vss sitbias_divider
 xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=247 $ 204.4 um2 and 75.7 um at 3.95 V reverse
 xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1253 $ 1281.9 um2 and 144.5 um at 2.75 V
 xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=260 $ 1798 um2 and 173.2 um at 5 V
+
+* DEEP N-WELL POCKET OF THE OTA
+* Junction estimates at the planned pocket of 60 x 58 um, folded into perimeters as above, until
+* the OTA is drawn. The pocket holds every NMOS device of the OTA at agnd.
+xpocket_ota agnd vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=3091 $ 3480 um2 and 236 um at 5 V reverse
+xdeep_ota vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=424 $ 3727 um2 and 244.2 um at 5 V
+
+* N-WELL OF THE DIVIDER
+* Junction estimate. Extraction gives the well's 5986 um2 bottom to the substrate as a linear
+* capacitor from ref, so only the sidewall of its 316 um edge stands here, at zero bias.
+xwell_divider vss agnd sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=316 $ 63.06 x 94.93 um well at ref
 
 * WIRE ESTIMATES
 cw_out out vss 150f                 $ estimate: output bus to the probe pad

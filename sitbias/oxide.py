@@ -69,10 +69,12 @@ def worst_device(devices):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?", help="show table of the oxide bench (default: $SIGNOFF_DIR/oxide.txt)")
+    parser.add_argument("table", nargs="?", help="show table of the oxide bench (default: $SIGNOFF_DIR/NAME.txt)")
+    parser.add_argument("--name", default="oxide", type=figure_name,
+                        help="prefix of the printed figures, and the table's name in the run folder (default: oxide)")
     args = parser.parse_args(argv)
 
-    path = run_file(args.table, "oxide.txt")
+    path = run_file(args.table, f"{args.name}.txt")
     if path is None:
         print("oxide: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
@@ -84,10 +86,16 @@ def main(argv=None):
         return 1
 
     name, voltage = worst_device(devices)
-    print(f"oxide_max_v = {voltage:.4f}")
-    print(f"oxide_devices = {len(devices)}")
-    print(f"oxide worst device: {name}")
+    print(f"{args.name}_max_v = {voltage:.4f}")
+    print(f"{args.name}_devices = {len(devices)}")
+    print(f"{args.name} worst device: {name}")
     return 0
+
+
+def figure_name(text):
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name (lower case, digits and _)")
+    return text
 
 
 if __name__ == "__main__":

@@ -92,3 +92,21 @@ def test_no_table_and_no_run_folder(monkeypatch):
                           cwd=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     assert done.returncode == 2
     assert "SIGNOFF_DIR" in done.stderr and "Traceback" not in done.stderr
+
+
+def test_named_table_from_the_run_folder(tmp_path, monkeypatch, capsys):
+    shutil.copy(TABLE, tmp_path / "oxide_agnd_low.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--name", "oxide_agnd_low"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed == {"oxide_agnd_low_max_v": pytest.approx(5.4), "oxide_agnd_low_devices": 5}
+    assert main([]) == 1
+    assert "oxide.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["", "Oxide", "oxide low", "2nd", "oxide-low"])
+def test_bad_figure_name_is_refused(name, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main([TABLE, "--name", name])
+    assert stop.value.code == 2
+    assert "figure name" in capsys.readouterr().err
