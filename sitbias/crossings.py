@@ -72,6 +72,7 @@ PLAN = [
     Step("wake_ncs", ("ff_cold", "ss_hot", "nslow_pfast_cold_vddl_low")),
     Step("ota_margin", tuple(CROSSINGS)),
     Step("ota_margin", ("nslow_pfast_hot",), samples=30),
+    Step("ground", tuple(CROSSINGS)),
 ]
 
 # Figures shown in the report, each of which must be printed
@@ -84,6 +85,7 @@ FIGURES = {
     "inl": ["inl_mv"],
     "wake_ncs": ["ncs_at_en_v", "out_before_en_v", "peak_after_v", "wake_us"],
     "ota_margin": ["margin_v", "tail_v", "mirror_v"],
+    "ground": ["ground_shift_uv", "gnd_rejection_10k_db", "gnd_rejection_1meg_db", "agnd_current_ua"],
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -49,13 +49,13 @@ A figure past the limit of its row is marked in bold.
 
 | Corner | psrr_10k_db | psrr_1meg_db | psrr_worst_db |
 |---|---|---|---|
-| slow_cold_passives_low | 87.581 | 38.62 | 31.908 |
-| fast_hot_passives_high | 83.009 | 36.593 | 30.825 |
-| nfast_pslow_hot | 83.961 | 36.636 | 30.795 |
-| nslow_pfast_hot | 83.73 | 36.302 | 29.963 |
-| nfast_pslow_cold | 83.537 | 38.207 | 32.555 |
-| nslow_pfast_cold | 84.548 | 38.26 | 32.072 |
-| nslow_pfast_cold_vddl_low | 84.548 | 38.264 | 32.072 |
+| slow_cold_passives_low | 87.581 | 38.617 | 31.905 |
+| fast_hot_passives_high | 83.009 | 36.589 | 30.825 |
+| nfast_pslow_hot | 83.961 | 36.633 | 30.794 |
+| nslow_pfast_hot | 83.73 | 36.299 | 29.962 |
+| nfast_pslow_cold | 83.537 | 38.203 | 32.553 |
+| nslow_pfast_cold | 84.548 | 38.256 | 32.07 |
+| nslow_pfast_cold_vddl_low | 84.548 | 38.26 | 32.07 |
 
 ### step
 
@@ -65,7 +65,7 @@ A figure past the limit of its row is marked in bold.
 | fast_hot_passives_high | 8.993 |
 | nfast_pslow_hot | 8.872 |
 | nslow_pfast_hot | 9.648 |
-| nfast_pslow_cold | 7.392 |
+| nfast_pslow_cold | 7.393 |
 | nslow_pfast_cold | 7.985 |
 | nslow_pfast_cold_vddl_low | 7.992 |
 
@@ -73,48 +73,48 @@ A figure past the limit of its row is marked in bold.
 
 | Corner | vset | pm_deg | crossover_khz | gain_margin_db |
 |---|---|---|---|---|
-| slow_cold_passives_low | 1.5 | 85.43 | 909.1 | 27.754 |
-| slow_cold_passives_low | 2.25 | 85.429 | 918.64 | 27.62 |
-| slow_cold_passives_low | 3 | 85.41 | 918.09 | 27.634 |
-| fast_hot_passives_high | 1.5 | 85.228 | 606.01 | 28.091 |
-| fast_hot_passives_high | 2.25 | 85.208 | 610.49 | 28.017 |
-| fast_hot_passives_high | 3 | 85.189 | 610.65 | 28.021 |
-| nfast_pslow_hot | 1.5 | 85.309 | 668 | 27.495 |
-| nfast_pslow_hot | 2.25 | 85.291 | 673.75 | 28.073 |
-| nfast_pslow_hot | 3 | 85.272 | 673.91 | 27.412 |
-| nslow_pfast_hot | 1.5 | 85.239 | 675.41 | 27.426 |
-| nslow_pfast_hot | 2.25 | 85.205 | 682.85 | 27.314 |
-| nslow_pfast_hot | 3 | 85.179 | 683.24 | 27.317 |
-| nfast_pslow_cold | 1.5 | 85.397 | 800.26 | 28.016 |
-| nfast_pslow_cold | 2.25 | 85.406 | 813.22 | 27.801 |
-| nfast_pslow_cold | 3 | 85.401 | 816.33 | 27.757 |
-| nslow_pfast_cold | 1.5 | 85.326 | 818.66 | 27.787 |
-| nslow_pfast_cold | 2.25 | 85.32 | 827.81 | 27.652 |
-| nslow_pfast_cold | 3 | 85.311 | 830.99 | 27.611 |
-| nslow_pfast_cold_vddl_low | 1.5 | 85.326 | 818.66 | 27.787 |
-| nslow_pfast_cold_vddl_low | 2.25 | 85.32 | 827.81 | 27.652 |
-| nslow_pfast_cold_vddl_low | 3 | 85.311 | 830.99 | 27.611 |
+| slow_cold_passives_low | 1.5 | 85.396 | 909.09 | 27.789 |
+| slow_cold_passives_low | 2.25 | 85.395 | 918.63 | 27.655 |
+| slow_cold_passives_low | 3 | 85.376 | 918.07 | 27.669 |
+| fast_hot_passives_high | 1.5 | 85.196 | 606 | 28.127 |
+| fast_hot_passives_high | 2.25 | 85.176 | 610.48 | 28.053 |
+| fast_hot_passives_high | 3 | 85.156 | 610.64 | 28.057 |
+| nfast_pslow_hot | 1.5 | 85.278 | 667.99 | 27.527 |
+| nfast_pslow_hot | 2.25 | 85.26 | 673.74 | 27.438 |
+| nfast_pslow_hot | 3 | 85.242 | 673.9 | 27.443 |
+| nslow_pfast_hot | 1.5 | 85.208 | 675.4 | 27.458 |
+| nslow_pfast_hot | 2.25 | 85.174 | 682.84 | 27.346 |
+| nslow_pfast_hot | 3 | 85.147 | 683.23 | 27.348 |
+| nfast_pslow_cold | 1.5 | 85.362 | 800.24 | 28.055 |
+| nfast_pslow_cold | 2.25 | 85.37 | 813.2 | 27.841 |
+| nfast_pslow_cold | 3 | 85.366 | 816.32 | 27.796 |
+| nslow_pfast_cold | 1.5 | 85.291 | 818.65 | 27.827 |
+| nslow_pfast_cold | 2.25 | 85.284 | 827.79 | 27.692 |
+| nslow_pfast_cold | 3 | 85.275 | 830.98 | 27.65 |
+| nslow_pfast_cold_vddl_low | 1.5 | 85.291 | 818.65 | 27.827 |
+| nslow_pfast_cold_vddl_low | 2.25 | 85.284 | 827.79 | 27.692 |
+| nslow_pfast_cold_vddl_low | 3 | 85.275 | 830.98 | 27.65 |
 
-The least phase margin is 85.179 degrees, at nslow_pfast_hot vset=3.
+The least phase margin is 85.147 degrees, at nslow_pfast_hot vset=3.
 
 ### startup
 
 | Corner | vdd | off_mv | wake_us | peak_after_v |
 |---|---|---|---|---|
-| slow_cold_passives_low | 4.5 | 35.31 | 2.805 | 2.2568 |
-| slow_cold_passives_low | 5.5 | 42.079 | 2.7079 | 2.2564 |
-| fast_hot_passives_high | 4.5 | 33.085 | 3.3125 | 2.25 |
-| fast_hot_passives_high | 5.5 | 39.446 | 3.1863 | 2.25 |
-| nfast_pslow_hot | 4.5 | 29.394 | 3.1363 | 2.2498 |
-| nfast_pslow_hot | 5.5 | 35.021 | 3.0391 | 2.2498 |
-| nslow_pfast_hot | 4.5 | 42.383 | 2.968 | 2.2507 |
-| nslow_pfast_hot | 5.5 | 50.393 | 2.8752 | 2.2507 |
-| nfast_pslow_cold | 4.5 | 27.77 | 3.134 | 2.2516 |
-| nfast_pslow_cold | 5.5 | 33.24 | 3.0742 | 2.2514 |
-| nslow_pfast_cold | 4.5 | 40.519 | 2.9923 | 2.2565 |
-| nslow_pfast_cold | 5.5 | 48.275 | 2.8621 | 2.256 |
-| nslow_pfast_cold_vddl_low | 4.5 | 40.519 | 2.9797 | 2.2566 |
-| nslow_pfast_cold_vddl_low | 5.5 | 48.275 | 2.9347 | 2.2565 |
+| slow_cold_passives_low | 4.5 | 35.302 | 2.8054 | 2.2569 |
+| slow_cold_passives_low | 5.5 | 42.069 | 2.7079 | 2.2564 |
+| fast_hot_passives_high | 4.5 | 33.077 | 3.3125 | 2.25 |
+| fast_hot_passives_high | 5.5 | 39.437 | 3.1863 | 2.25 |
+| nfast_pslow_hot | 4.5 | 29.388 | 3.1362 | 2.2498 |
+| nfast_pslow_hot | 5.5 | 35.016 | 3.0391 | 2.2498 |
+| nslow_pfast_hot | 4.5 | 42.374 | 2.968 | 2.2507 |
+| nslow_pfast_hot | 5.5 | 50.382 | 2.8752 | 2.2507 |
+| nfast_pslow_cold | 4.5 | 27.766 | 3.1344 | 2.2517 |
+| nfast_pslow_cold | 5.5 | 33.238 | 3.0744 | 2.2515 |
+| nslow_pfast_cold | 4.5 | 40.51 | 2.9923 | 2.2566 |
+| nslow_pfast_cold | 5.5 | 48.265 | 2.8622 | 2.2561 |
+| nslow_pfast_cold_vddl_low | 4.5 | 40.51 | 2.9798 | 2.2567 |
+| nslow_pfast_cold_vddl_low | 5.5 | 48.265 | 2.9348 | 2.2566 |
 
 ### inl
 
@@ -129,9 +129,9 @@ The least phase margin is 85.179 degrees, at nslow_pfast_hot vset=3.
 
 | Corner | ncs_at_en_v | out_before_en_v | peak_after_v | wake_us |
 |---|---|---|---|---|
-| ff_cold | 3.3353e-05 | 0.0832 | 2.2527 | 2.4828 |
-| ss_hot | 1.2977e-05 | 0.067543 | 2.2504 | 3.6401 |
-| nslow_pfast_cold_vddl_low | -4.3089e-05 | 0.080779 | 2.2587 | 2.9649 |
+| ff_cold | 3.3314e-05 | 0.083199 | 2.2528 | 2.4827 |
+| ss_hot | 1.2978e-05 | 0.067542 | 2.2504 | 3.6401 |
+| nslow_pfast_cold_vddl_low | -4.3088e-05 | 0.080778 | 2.2587 | 2.9649 |
 
 ### ota_margin
 
@@ -150,6 +150,18 @@ The least phase margin is 85.179 degrees, at nslow_pfast_hot vset=3.
 | Corner | margin_v | tail_v | mirror_v |
 |---|---|---|---|
 | nslow_pfast_hot | 0.13241 to 0.14564 (sigma 0.00286) | 1.1503 to 1.1803 (sigma 0.00647) | 0.84849 to 0.87211 (sigma 0.00511) |
+
+### ground
+
+| Corner | ground_shift_uv | gnd_rejection_10k_db | gnd_rejection_1meg_db | agnd_current_ua |
+|---|---|---|---|---|
+| slow_cold_passives_low | 4.5004 | 76.056 | 38.298 | 139.61 |
+| fast_hot_passives_high | 8.6824 | 71.937 | 37.499 | 134.22 |
+| nfast_pslow_hot | 8.5045 | 67.508 | 38.092 | 135.78 |
+| nslow_pfast_hot | 10.138 | 75.403 | 37.753 | 136.19 |
+| nfast_pslow_cold | 4.2384 | 75.524 | 38.367 | 137.06 |
+| nslow_pfast_cold | 4.5808 | 74.965 | 37.798 | 137.47 |
+| nslow_pfast_cold_vddl_low | 4.5808 | 74.965 | 37.798 | 137.47 |
 
 ## Past a limit
 
