@@ -1,5 +1,6 @@
 """The model's command bench: block runs at one corner, the model, and the transistors' closed loop."""
 
+import argparse
 import json
 import os
 import re
@@ -114,13 +115,17 @@ def magnitude_on(axis, frequency, response):
 
 # MAIN
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__ + " Run by signoff as the model testbench, which sets "
+                                     "SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
+    parser.parse_args(argv)
+
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        print(f"blockruns: {missing} is not set", file=sys.stderr)
         return 2
     root = os.getcwd()
 
@@ -141,7 +146,7 @@ def main():
         residual, inl = ramp_residual(folder)
         errors = te_errors(loop, residual, noise_frequency, density)
     except (SimulationError, RawFileError, ValueError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"blockruns: {error}", file=sys.stderr)
         return 1
 
     # NOISE CONTRIBUTIONS
@@ -182,7 +187,7 @@ def main():
     figures["te_err_ripple_worst_pct"] = max(ripple_errors, key=abs)
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
+            print(f"blockruns: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
 

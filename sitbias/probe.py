@@ -6,6 +6,8 @@ Probe current, drawn from the driver's output (electron collection positive, as 
     I(V) = Ies - Iis                       for V >= Vp
 """
 
+import argparse
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -133,3 +135,53 @@ def shaped_noise(frequency, density, rate, count, seed):
     psd[inside] = np.exp(np.interp(np.log(f[inside]), np.log(frequency), np.log(density)))
     white = np.random.default_rng(seed).standard_normal(count)  # one-sided PSD 2 / rate
     return np.fft.irfft(np.fft.rfft(white) * np.sqrt(psd * rate / 2), n=count)
+
+
+# COMMAND
+
+def read_trace(path):
+    """Voltage in V and current in A from a text file of two columns, commas or spaces between them."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: unreadable ({error})") from None
+    voltage, current = [], []
+    for number, line in enumerate(lines, start=1):
+        text = line.split("#", 1)[0].replace(",", " ").split()
+        if not text:
+            continue
+        try:
+            values = [float(word) for word in text]
+        except ValueError:
+            values = []
+        if len(values) != 2:
+            raise ValueError(f"{path}: line {number} is not a voltage and a current: {line.strip()[:60]!r}")
+        voltage.append(values[0])
+        current.append(values[1])
+    return voltage, current
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Fit Te, Iis, Vf and Vp to one swept-probe trace, with the probe current drawn from the driver "
+                    "positive (electron collection).")
+    parser.add_argument("trace", help="text file of two columns: intended probe voltage in V and probe current in A, "
+                        "one sample a line, the voltage rising; # starts a comment")
+    args = parser.parse_args(argv)
+
+    try:
+        fit = analyse(*read_trace(args.trace))
+    except ValueError as error:
+        print(f"probe: {error}", file=sys.stderr)
+        return 1
+
+    print(f"te_v = {fit.te:.6g}")
+    print(f"iis_a = {fit.iis:.6g}")
+    print(f"vf_v = {fit.vf:.6g}")
+    print(f"vp_v = {fit.vp:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -302,3 +302,18 @@ def test_help(capsys):
         model.main(["--help"])
     assert stop.value.code == 0
     assert "supply_open_db" in capsys.readouterr().out
+
+
+def test_block_runs_name_themselves_without_a_run_folder(monkeypatch):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "sitbias.blockruns"], cwd=ROOT, capture_output=True, text=True,
+                          env=environment)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.startswith("blockruns: ") and "SIGNOFF_DIR" in done.stderr, done.stderr
+
+
+def test_block_runs_help():
+    done = subprocess.run([sys.executable, "-m", "sitbias.blockruns", "--help"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "SIGNOFF_NETLIST" in done.stdout

@@ -1,7 +1,14 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
 from sitbias.probe import IIS, TE, VP, analyse, current, ramp, shaped_noise, te_error_pct
+from sitbias.probe import main as probe_main
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VF = VP - TE * np.log(2)  # Ies exp((Vf - Vp)/Te) = Iis with Ies = 2 Iis
 TIME, SWEEP = ramp()
@@ -132,3 +139,57 @@ def test_against_plasmapy():
     # curve_fit stops, within xtol = 1.5e-8 relative of the parameters
     isat, extras = find_ion_saturation_current(v, i * 1e3)
     assert -isat(v[extras.fitted_indices]) * 1e-3 == pytest.approx(ours.iis, rel=1e-7)
+
+
+# COMMAND
+
+def trace_file(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    return str(path)
+
+
+def ideal_trace(separator):
+    _, v = ramp(rate_hz=1e5)
+    return "# intended V, probe A\n" + "".join(f"{x:.9g}{separator}{y:.9g}\n" for x, y in zip(v, current(v)))
+
+
+@pytest.mark.parametrize("separator", [",", " ", "\t"])
+def test_command_fits_a_trace(tmp_path, capsys, separator):
+    assert probe_main([trace_file(tmp_path, ideal_trace(separator))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"te_v", "iis_a", "vf_v", "vp_v"}
+    assert float(printed["te_v"]) == pytest.approx(TE, rel=1e-5)
+    assert float(printed["iis_a"]) == pytest.approx(IIS, rel=1e-5)
+    assert float(printed["vf_v"]) == pytest.approx(VF, abs=1e-5)
+    assert float(printed["vp_v"]) == pytest.approx(VP, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 points"),
+    ("1.5, -1e-3\n1.6\n", "line 2 is not a voltage and a current"),
+    ("1.5, -1e-3, 7\n", "line 1 is not a voltage and a current"),
+    ("volts, amps\n1.5, -1e-3\n", "line 1 is not a voltage and a current"),
+    (ideal_trace(",").replace("\n1.5", "\n1.5x", 1), "is not a voltage and a current"),
+    ("\n".join(f"{1.5 + k * 0.1}, 1e-3" for k in range(16)), "does not cross zero"),
+])
+def test_command_refuses(tmp_path, capsys, text, message):
+    assert probe_main([trace_file(tmp_path, text)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith("probe: ") and message in captured.err
+
+
+def test_command_refuses_missing_and_binary_files(tmp_path, capsys):
+    assert probe_main([str(tmp_path / "absent.csv")]) == 1
+    assert "unreadable" in capsys.readouterr().err
+    binary = tmp_path / "binary.csv"
+    binary.write_bytes(bytes(range(256)))
+    assert probe_main([str(binary)]) == 1
+    assert "unreadable" in capsys.readouterr().err
+
+
+def test_command_without_a_trace_says_so():
+    done = subprocess.run([sys.executable, "-m", "sitbias.probe"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stdout == "" and "trace" in done.stderr and "Traceback" not in done.stderr
