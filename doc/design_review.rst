@@ -6,7 +6,8 @@ and the plan and working each case by hand. A second review of the plan followed
 later, and a third covered the drawn core (L rows). The H rows are margins and
 statements found wrong on the first landing by runs outside the project's own
 testbenches, and the K rows came from reading the drawn core and from such runs on
-it. The table keeps every finding, what was done about it, and the bench, row,
+it. The A rows came from a review of the plan to return the gain stage and the
+divider's body to agnd, worked by hand. The table keeps every finding, what was done about it, and the bench, row,
 planted fault or run that shows it. Runs outside CI are ``make offset300`` and
 ``make crossings``, whose report is doc/crossings.md.
 
@@ -168,7 +169,7 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - LVS of the diamond (signoff/diamond.toml).
    * - H1
      - The crossings read the kit's skewed corners backwards. For g5v0d10v5 the
-       kit's sf file gives a fast NMOS (vth0 -45 mV) and a slow PMOS (|vth0|
+       kit's sf file gives a fast NMOS (vth0 -45 mV) and a slow PMOS (\|vth0\|
        +80 mV), so the crossing described as slow NMOS and fast PMOS was the
        opposite, and the real worst skews were never run.
      - medium
@@ -209,15 +210,17 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - The divider's lower end is its own port, ref, drawn as a labelled met2
        riser, and the top level's new agnd pin runs to it as a Kelvin line.
        Every testbench returns the DAC and the load to agnd. Ground rejection
-       at 1 MHz stays at 2.65 to 3.76 dB, because the Miller capacitor makes
-       the common-source stage follow vss above the loop's bandwidth, the same
-       choice that gives the supply its rejection. The datasheet requires vss
-       to be the analog section's own ground pad.
-     - ground testbench: ground_shift row (4.1 to 8.6 uV against 1 mV),
-       ground_rejection_10k row (37.5 to 40.8 dB against 30 dB) and the stretch
-       row ground_rejection_1meg (missed); the planted fault
-       divider_ref_to_vss, which returns ref to vss and fails ground_shift at
-       7.24 to 7.35 mV; LVS of the divider (signoff/divider.toml).
+       at 1 MHz was then 2.65 to 3.76 dB, because the Miller capacitor makes
+       the common-source stage follow its own source above the loop's
+       bandwidth. The OTA's NMOS devices and the divider's body were later
+       returned to agnd as well (A1 to A3), which lifts it to 36.8 to
+       38.9 dB.
+     - ground testbench: ground_shift row (4.3 to 8.3 uV against 1 mV),
+       ground_rejection_10k row (73.2 to 76.8 dB against 60 dB) and
+       ground_rejection_1meg row (36.8 to 38.9 dB against 30 dB), signoff run
+       of 2026-12-23; the planted fault divider_ref_to_vss, which returns ref
+       to vss and fails ground_shift at 7.24 to 7.35 mV; LVS of the divider
+       (signoff/divider.toml).
    * - K2
      - n1 and p1 do not share the output units' surroundings: their well edges
        sit 1.5 um away with no neighbour at the output pitch, and their
@@ -250,3 +253,37 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - oxide testbench and oxide_powerdown row: with vdd at 5.7 V the largest
        gate-oxide voltage of any of the 167 MOSFETs is 5.70 V at every corner,
        so no gate sees more than the supply.
+   * - A1
+     - A parked 10 mA stage would hang its follower gates from ncs to a
+       rail. At rng low, 3 to 8 pF from ncs to vss against ncs's 1.1 kOhm
+       at 1 MHz would move ncs by about 0.057 of the ground bounce, and
+       ground rejection at 1 MHz would fall to about 28 dB.
+     - high
+     - Not yet built, because the 10 mA stage is not. Its parked follower
+       gates are to be cut from ncs by series switches, or bootstrapped, so
+       that ncs sees at most 4 pF to either rail in all.
+     - To come with the 10 mA stage: ground_rejection_1meg at rng low with
+       the high stage present, at every corner, and printed at rng high.
+   * - A2
+     - An OTA without vss would hide a missing deep n-well. With the deep
+       n-well left out under the agnd pocket its p-taps tap the substrate,
+       Magic names the substrate agnd and LVS matches, while in silicon agnd
+       joins every vss tap.
+     - medium
+     - sitbias_ota keeps its vss port for the p+ ring outside its deep n-well
+       ring and the substrate ties of its PMOS wells. Until the OTA is drawn
+       no device of its schematic connects to vss.
+     - To come with the OTA's drawing: LVS of the drawn OTA, and a planted
+       layout fault that removes that deep n-well.
+   * - A3
+     - The oxide testbench tied agnd to vss. In power-down at 5.5 V with
+       0.2 V of ripple and agnd 50 mV below vss, the CS-gate and ncs pulls
+       see pd at 5.7 V over a source at -0.05 V, 5.75 V across the oxide.
+     - low
+     - The oxide testbench runs a second operating point with agnd 50 mV
+       below vss, and the datasheet's absolute maximum for vdd is taken from
+       the lower of vss and agnd, so vdd with its ripple stays at or below
+       5.45 V above vss when agnd sits at the bottom of its range.
+     - oxide testbench, figure oxide_agnd_low_max_v, printed and not gated:
+       5.75 V at every corner, on 15 devices (the OTA's pulls and the
+       diamond's pulls at out), signoff run of 2026-12-23.

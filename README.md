@@ -14,8 +14,9 @@ g5v0d10v5 devices and res_high_po feedback resistors. It amplifies the 187.5 to 
         (-)  PMOS pair, mirror,    p1 n1 followers   |
          |   Miller CS stage       n2 p2 output pair |
          +------fb------[ sitbias_divider 14 : 2 ]---+
-                                  |
- agnd (DAC ground) ---------------+ ref
+         |                        |
+ agnd (DAC ground) --+------------+ ref, the divider's n-well
+                     +-- the OTA's NMOS pocket
 ```
 
 The error amplifier has a PMOS input pair with an NMOS mirror load, followed by an NMOS common-source stage
@@ -25,7 +26,10 @@ is 8 copies of n1 and p2 is 8 copies of p1, with all four bodies tied to source,
 times the follower current at any output level. n1 and n2 sit in their own p-wells in deep n-well. The
 resistive divider of sixteen equal res_high_po half units, fourteen above fb and two below, closes the loop
 with a gain of 8. Its lower end, ref, returns on its own line to agnd, the DAC's ground, so the drop that the
-output current makes on vss stays out of the gain.
+output current makes on vss stays out of the gain. The OTA's NMOS devices and its nulling resistor sit in one
+isolated p-well at agnd, and the divider's resistors in an n-well at ref. Above the loop's bandwidth the Miller
+capacitor makes the output follow the node that the CS source returns to, so with both on agnd the chip's
+ground bounce on vss stays off the probe at 1 MHz as well.
 
 The diamond with its output pair and the divider are drawn, because their matching, wells and wiring set
 the gain, the idle current and the supply rejection. Every row is simulated with both blocks extracted. The
@@ -41,11 +45,11 @@ is the product's datasheet.
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | vdd | supply | 4.5 to 5.5 V | shared with the chip's logic |
-| vss | ground | 0 V | the analog section's own ground pad, never the logic's (see Ground and supply limits) |
-| agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end; carries no supply current |
+| vss | ground | 0 V | the analog section's own ground pad, never the logic's; the bias block, diamond and level shifter return here (see Ground and supply limits) |
+| agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end and the OTA's pocket; carries a constant 134 to 140 uA at 2.25 V and none of the probe's current |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
-| ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.63 to 2.36 V with 10 uA over the corners and crossings, so the chip's sink must work down to 1.6 V; 0 V in power-down |
+| ibias | bias | 10 uA drawn out of the pin | by the chip's sink, which returns to vss, not agnd; the pin sits at 1.63 to 2.36 V with 10 uA over the corners and crossings, so the sink must work down to 1.6 V; 0 V in power-down |
 | vin | input | 187.5 to 375 mV | DAC ramp |
 | out | output | 1.5 to 3.0 V, -1 to +1 mA | probe electrode and 50 pF; returned to vss through the 160 kOhm divider in power-down |
 
@@ -72,20 +76,19 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
 | Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V | extracted core |
 | Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V | extracted core |
-| Model bandwidth against transistors | at most 10% | 0.65% | ss_cold | model and extracted core |
+| Model bandwidth against transistors | at most 10% | 0.66% | ss_cold | model and extracted core |
 | Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot | extracted core |
 | Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt | extracted core |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
 | Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
 | Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.6 uV | ss_hot | extracted core |
-| Ground rejection at 10 kHz, vss against agnd (own row) | at least 30 dB | 37.5 dB | ss_hot | extracted core |
-| Ground rejection at 1 MHz (own stretch row) | at least 30 dB | 2.65 dB, missed | ss_hot | extracted core |
+| Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 73.2 dB | ss_cold | extracted core |
+| Ground rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_cold | extracted core |
+| Current in the agnd pin at 2.25 V (own row) | at most 200 uA | 139.7 uA | ff_cold | extracted core |
 | Largest gate-oxide voltage in power-down, vdd at 5.7 V (own row) | at most 5.75 V | 5.70 V | every corner | extracted core |
 
-The last four rows are taken by the ground and oxide testbenches described below. Ground rejection at 1 MHz
-is a stretch row, printed by signoff and gating nothing, and it is missed at every corner (2.65 to 3.76 dB).
-The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
+The last five rows are taken by the ground and oxide testbenches described below. The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
 the corners and the crossings (doc/crossings.md).
 
 Each drawn block also signs off alone, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS
@@ -94,7 +97,7 @@ match and one row on its extracted netlist at the same four corners (runs of 202
 | Configuration | Row | Limit | Extracted | Cell |
 |---|---|---|---|---|
 | signoff/diamond.toml | diamond supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.542 to 0.571 mA | 139.5 x 81.5 um |
-| signoff/divider.toml | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 63.9 x 96.2 um |
+| signoff/divider.toml | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 65.3 x 97.5 um |
 | signoff/divider.toml | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
 
 The diamond's row is its own: the output pair idles at 8 x 50 uA and the two followers draw 50 uA each, so by
@@ -103,20 +106,34 @@ gain budget. Its 30 samples in that run spread with a sigma of 0.092% of the rat
 
 ## Ground and supply limits
 
-The divider's lower end, ref, returns to agnd on its own line, and agnd must be the DAC's ground, carrying no
-supply current. With 1 Ohm in series with the power vss, the output moves by 4.1 to 8.6 uV as the probe
-current goes from -1 to +1 mA (ground testbench, signoff run of 2026-12-23, extracted core). With the divider
-returned to vss instead, it moves by 7.24 to 7.35 mV (the planted fault divider_ref_to_vss in the same run).
-A signal between vss and agnd is rejected by 37.5 to 40.8 dB at 10 kHz but by only 2.65 to 3.76 dB at 1 MHz.
-Above the loop's bandwidth the Miller capacitor makes the NMOS common-source stage follow vss, which is the
-same choice that gives the supply its rejection. vss must therefore be the analog section's own ground pad,
-never the logic's.
+The divider's lower end, ref, returns to agnd on its own line, and agnd must be the DAC's ground. agnd carries
+the OTA's tail and CS currents and the divider's, 134 to 140 uA at 2.25 V, and none of the probe's current,
+which returns through vss alone. With 1 Ohm in series with the power vss, the output moves by 4.3 to 8.3 uV as
+the probe current goes from -1 to +1 mA (ground testbench, signoff run of 2026-12-23, extracted core). With
+the divider returned to vss instead, it moves by 7.24 to 7.35 mV (the planted fault divider_ref_to_vss in the
+same run).
+
+A signal between vss and agnd is rejected by 73.2 to 76.8 dB at 10 kHz and by 36.8 to 38.9 dB at 1 MHz (same
+run). Above the loop's bandwidth the Miller capacitor ties ncs to the CS gate, and the CS device then holds
+ncs a fixed height above its own source. That source, the mirror and the divider's body therefore return to
+agnd. With the OTA's agnd pin on vss the rejection at 1 MHz falls to 1.03 to 2.57 dB (the planted fault
+ota_agnd_to_vss). The bias block, the diamond and the level shifter stay on vss, and so must the chip's ibias
+sink.
+
+The agnd line's own resistance R, from the pin to the DAC's ground, carries that constant current. It moves
+the output by -0.94 to -0.98 mV for each Ohm, an offset, and because the divider's share follows the output it
+also lowers the gain by 0.0036 to 0.0051% for each Ohm (the same run's ground testbench, which sweeps vin with
+the line at 1 mOhm and at 1.001 Ohm). Both are 7 R times the current through the line, against 8 times the
+input.
 
 In power-down n2's gate is pulled to vss while its drain sits at vdd, and the pulls and the level shifter see
 the whole supply in either state. With vdd at 5.7 V (5.5 V and the peak of 200 mV of ripple) the largest
 gate-oxide voltage of the 167 MOSFETs is 5.70 V at every corner (oxide testbench, same run), so no gate sees
-more than the supply, and 50 devices see all of it (counted from the tt table of that run). The g5v0d10v5
-gate oxide is rated for 5.5 V, so vdd with its ripple must stay at or below 5.5 V.
+more than the supply, and 50 devices see all of it (counted from the tt table of that run). The OTA's pulls
+have their source at agnd and the diamond's pulls at out, which the divider returns to agnd, so with agnd
+50 mV below vss the same testbench finds 5.75 V at every corner, on 15 devices. The g5v0d10v5 gate oxide is
+rated for 5.5 V, so vdd with its ripple must stay at or below 5.5 V above the lower of vss and agnd, which is
+5.45 V above vss with agnd at the bottom of its range.
 
 ## Planted faults
 
@@ -127,6 +144,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 |---|---|---|---|
 | iq_24x | the output pair built three times too large, in the schematic and the drawing | iq | 1.60 mA at tt |
 | model_bp_to_vss | bp's 10 pF bypass capacitor returned to vss instead of vdd | model_psrr_1meg | 6.5 to 11.6 dB over the corners |
+| ota_agnd_to_vss | the OTA's agnd pin wired to vss in the core | ground_rejection_1meg | 1.03 to 2.57 dB over the corners |
 | divider_ref_to_vss | the divider's lower end returned to vss instead of agnd | ground_shift | 7.24 to 7.35 mV over the corners |
 | divider_fb_tap | the fb tap drawn one unit along the row | LVS of the divider | LVS fails; by count of units the ratio would fall to 16/10 = 1.6 |
 
@@ -172,7 +190,7 @@ datasheet's plots to check that the run left every curve they need, prints signo
 | sitbias/ | gm/ID table builder, raw-file reader, the nonlinearity fit, the gate-oxide survey (oxide.py), the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
 | signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
 | crossings/ | the configuration of the corner crossings, which includes the driver's |
-| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, divider_ref_to_vss, divider_fb_tap) |
+| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, ota_agnd_to_vss, divider_ref_to_vss, divider_fb_tap) |
 | doc/ | the datasheet and its plots, design review, design failures, the crossing report and the layout pictures |
 
 ## Testbenches
@@ -180,7 +198,8 @@ datasheet's plots to check that the run left every curve they need, prints signo
 Every testbench includes the top level. vin is driven through 2 kOhm, en through 1 kOhm from a vddl driver,
 and the ibias pin is loaded by a cascoded kit NMOS mirror that sinks 10 uA, with 10 MOhm and 1 pF to vss. The
 output carries 50 pF. The DAC, the 50 pF and the probe model return to agnd, and the supplies, the enable
-driver and the bias sink to vss. The two meet at the testbench's ground, except in the ground testbench. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) - 1 mA below 3.0 V and
+driver and the bias sink to vss. The two meet at the testbench's ground, except in the ground testbench and
+the oxide testbench's second operating point. The probe model draws I(V) = 2 mA exp((V - 3.0 V)/0.25 V) - 1 mA below 3.0 V and
 +1 mA above, so -1.0 mA at 1.5 V and +1.0 mA at 3.0 V.
 
 | Testbench | Stimulus | Figures |
@@ -193,8 +212,8 @@ driver and the bias sink to vss. The two meet at the testbench's ground, except 
 | step | 200 mV, 1 MHz square wave on vdd | peak_mv |
 | func | power-up, idle at 2.25 V with the probe held at zero, then a 100 us ramp into the probe | iq_ma, idle_probe_ma, err_mv |
 | startup | vdd ramp, vddl 10 us later, en 20 us after that | off_mv, wake_us, peaks of out, n2's gate and pd |
-| ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; DC sweep of a -1 to +1 mA load, then AC | ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db |
-| oxide | power-down operating point with vdd 200 mV above the row's 5.5 V, surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices, and the worst device's name as ngspice cuts it |
+| ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; operating point at 2.25 V, DC sweep of a -1 to +1 mA load, AC, then vin's ends with 1 mOhm and 1.001 Ohm in the agnd line | agnd_current_ua, ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db, agnd_offset_mv_per_ohm, agnd_gain_err_pct_per_ohm |
+| oxide | power-down operating points with vdd 200 mV above the row's 5.5 V, with agnd at vss and 50 mV below it, each surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices and oxide_agnd_low_max_v, with the worst device's name as ngspice cuts it |
 | diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm | supply_ma at out = 2.25 V |
 | divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
 | ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
@@ -211,8 +230,8 @@ diamond and divider extracted, on this revision:
   reverse): ss at -20 C and 4.5 V with low passives, ff at 85 C and 4.5 V with high passives, both skews at
   4.5 V and 85 C and at 5.5 V and -20 C, and fs at -20 C, 5.5 V with vddl of 1.62 V for the level shifter's
   hardest flip. Each runs dc, psr, step, stb, startup and ota_margin, with inl at the skews, ota_margin over 30
-  samples at fs, 4.5 V, 85 C, and the wake from ncs at vdd at ff_cold, ss_hot and the shifter's crossing. Its
-  report is doc/crossings.md. Every figure there meets its row's limit, and the OTA pair keeps at least
+  samples at fs, 4.5 V, 85 C, the ground testbench, and the wake from ncs at vdd at ff_cold, ss_hot and the
+  shifter's crossing. Its report is doc/crossings.md. Every figure there meets its row's limit, and the OTA pair keeps at least
   0.132 V of Vsd - Vdsat in the worst of the 30 samples.
 
 ## Design notes
@@ -236,6 +255,13 @@ diamond and divider extracted, on this revision:
   stand in sitbias_core at the areas and perimeters that layout/sitbias_diamond.py prints. pg is a port of the
   diamond for that reason.
 - The divider is drawn in one row as dummy, seven upper, two lower, seven upper, dummy, so both legs share the
-  row's centroid. Links that meet a lower unit's head run in met2.
+  row's centroid. Links that meet a lower unit's head run in met2. The row sits in one low-voltage n-well tied
+  to ref by an n-tap ring, with the vss substrate ring outside it, so the resistors' body is ref. Extraction
+  gives the well's bottom to the substrate as a linear capacitor, and the kit's n-well diode stands in
+  sitbias_core for its sidewall.
+- The OTA's NMOS devices, their bodies and the nulling resistor's body return to agnd, as if in one isolated
+  p-well in a deep n-well at vdd. Until the OTA is drawn, that pocket's junctions stand in sitbias_core as the
+  kit's diodes at a planned 60 x 58 um. The OTA keeps its vss port for the p+ ring outside the deep n-well's
+  ring, so that LVS of the drawn OTA will see a deep n-well left out as agnd shorted to vss.
 
 doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.

@@ -9,7 +9,8 @@ The error amplifier has a PMOS input pair with an NMOS mirror load and a Miller-
 stage. It drives a MOS diamond buffer whose output pair (n2 and p2, eight copies of the followers n1 and p1,
 bodies tied to source) idles at 8 x 50 uA at any output level. A divider of sixteen equal res_high_po units,
 fourteen above fb and two below, closes the loop, and its lower end returns on its own line to agnd, the DAC's
-ground. A cross-coupled 1.8 V to 5 V level shifter powers the driver
+ground. The gain stage's NMOS devices sit in an isolated p-well at agnd and the divider in an n-well at agnd,
+so the chip's ground bounce on vss stays off the probe. A cross-coupled 1.8 V to 5 V level shifter powers the driver
 down and returns the output to vss through the divider.
 
 ## Ports
@@ -18,10 +19,10 @@ down and returns the output to vss through the divider.
 |---|---|---|---|
 | vdd | supply | 4.5 to 5.5 V | shared with the chip's logic |
 | vss | ground | 0 V | the analog section's own ground pad, never the logic's |
-| agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end; carries no supply current |
+| agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end and the gain stage; carries a constant 134 to 140 uA and none of the probe's current |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
-| ibias | bias | 10 uA drawn out of the pin | the pin sits at 1.63 to 2.36 V over the corners and crossings, so the chip's sink must work down to 1.6 V; 0 V in power-down |
+| ibias | bias | 10 uA drawn out of the pin | by the chip's sink, returned to vss, not agnd; the pin sits at 1.63 to 2.36 V over the corners and crossings, so the sink must work down to 1.6 V; 0 V in power-down |
 | vin | input | 187.5 to 375 mV | DAC ramp |
 | out | output | 1.5 to 3.0 V, -1 to +1 mA | probe electrode and 50 pF; returned to vss through 160 kOhm in power-down |
 
@@ -40,14 +41,17 @@ down and returns the output to vss through the divider.
 
 | Quantity | Rating | Reason |
 |---|---|---|
-| vdd, ripple and transients included | 5.5 V | the g5v0d10v5 gate oxide is rated for 5.5 V, and in power-down n2's gate, the pulls and the level shifter see the whole supply |
+| vdd, ripple and transients included, above the lower of vss and agnd | 5.5 V | the g5v0d10v5 gate oxide is rated for 5.5 V, and in power-down n2's gate, the pulls and the level shifter see the whole supply |
+| agnd against vss | -50 to +50 mV | the OTA's pulls and the diamond's pulls at out see agnd's offset on top of the supply, and the divider's n-well to the substrate conducts from about 0.4 V below vss |
 
 The oxide testbench holds the driver in power-down with vdd at 5.7 V (5.5 V and the peak of 200 mV of
-ripple) and surveys every MOSFET's gate-to-source, gate-to-drain and gate-to-body voltage. The largest is
-5.70 V at every corner, so no gate sees more than the supply, but 50 of the 167 devices see all of it (signoff
-run of 2026-12-23, extracted core; the count is from its tt table). A supply whose ripple rides above 5.5 V
-therefore overstresses those gates. The ratings of the probe pad (out forced beyond the rails, and the chip
-unpowered with the plasma present) are not yet characterised.
+ripple) and surveys every MOSFET's gate-to-source, gate-to-drain and gate-to-body voltage. With agnd at vss
+the largest is 5.70 V at every corner, so no gate sees more than the supply, but 50 of the 167 devices see all
+of it. With agnd 50 mV below vss the largest is 5.75 V at every corner, on 15 devices: the OTA's pulls, whose
+source is agnd, and the diamond's pulls at out, which the divider returns to agnd (signoff run of 2026-12-23,
+extracted core; the counts are from its tables). With agnd at the bottom of its range, vdd with its ripple
+must therefore stay at or below 5.45 V above vss. The ratings of the probe pad (out forced beyond the rails,
+and the chip unpowered with the plasma present) are not yet characterised.
 
 The rows are judged at tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C), ss_cold (4.5 V, -20 C) and ff_cold (5.5 V,
 -20 C), with res and cap at the process's side, and 30 mismatch samples at tt for the gain and offset rows.
@@ -74,15 +78,16 @@ from block runs at the same corner (see Model below).
 | Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
 | Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V | extracted core |
 | Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V | extracted core |
-| Model bandwidth against the transistors | at most 10% | 0.65% | ss_cold | model and extracted core |
+| Model bandwidth against the transistors | at most 10% | 0.66% | ss_cold | model and extracted core |
 | Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot | extracted core |
 | Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt | extracted core |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
 | Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
 | Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.6 uV | ss_hot | extracted core |
-| Ground rejection at 10 kHz, vss against agnd (own row) | at least 30 dB | 37.5 dB | ss_hot | extracted core |
-| Ground rejection at 1 MHz (own stretch row) | at least 30 dB | 2.65 dB, missed | ss_hot | extracted core |
+| Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 73.2 dB | ss_cold | extracted core |
+| Ground rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_cold | extracted core |
+| Current in the agnd pin at 2.25 V (own row) | at most 200 uA | 139.7 uA | ff_cold | extracted core |
 | Largest gate-oxide voltage in power-down, vdd at 5.7 V (own row) | at most 5.75 V | 5.70 V | every corner | extracted core |
 
 Each drawn block also signs off alone, with zero DRC errors, an LVS match and one row on its extracted netlist
@@ -91,7 +96,7 @@ at the same corners (`signoff run` of signoff/diamond.toml and signoff/divider.t
 | Block | Row | Limit | Extracted | Cell |
 |---|---|---|---|---|
 | sitbias_diamond | supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.542 to 0.571 mA | 139.5 x 81.5 um |
-| sitbias_divider | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 63.9 x 96.2 um |
+| sitbias_divider | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 65.3 x 97.5 um |
 | sitbias_divider | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
 
 ## Closed-loop response
@@ -113,13 +118,21 @@ run of 2026-12-23, extracted core). The supply-step figure below shows the same 
 ## Ground
 
 The loop is referred to agnd, so the drop that the output current makes on vss stays out of the gain. With
-1 Ohm in series with the power vss, the output moves by 4.1 to 8.6 uV as the probe current goes from -1 to
+1 Ohm in series with the power vss, the output moves by 4.3 to 8.3 uV as the probe current goes from -1 to
 +1 mA. Returned to vss instead, the divider would move it by 7.24 to 7.35 mV (the planted fault
-divider_ref_to_vss). A signal between vss and agnd is rejected by 37.5 to 40.8 dB at 10 kHz, but by only
-2.65 to 3.76 dB at 1 MHz (ground testbench, signoff run of 2026-12-23, extracted core). Above the loop's
-bandwidth the Miller capacitor makes the NMOS common-source stage follow vss, which is the same choice that
-gives the supply its rejection. vss must therefore be the analog section's own ground pad, never shared with
-the logic, whose ground bounce would otherwise reach the probe almost whole above 1 MHz.
+divider_ref_to_vss). A signal between vss and agnd is rejected by 73.2 to 76.8 dB at 10 kHz and by 36.8 to
+38.9 dB at 1 MHz (ground testbench, signoff run of 2026-12-23, extracted core). Above the loop's bandwidth the
+Miller capacitor makes the output follow the node to which the common-source stage returns, so that stage,
+its mirror and the divider's body all return to agnd. With the gain stage on vss, rejection at 1 MHz would be
+1.03 to 2.57 dB (the planted fault ota_agnd_to_vss in the same run).
+
+agnd carries a constant 134 to 140 uA at 2.25 V, the OTA's tail and CS currents and the divider's. The
+resistance of the agnd line between the pin and the DAC's ground turns it into an output offset of -0.94 to
+-0.98 mV for each Ohm, and because the divider's share follows the output, a gain error of -0.0036 to
+-0.0051% for each Ohm (same run and testbench, which sweeps vin with 1 mOhm and 1.001 Ohm in the line). Both
+are linear, so a calibration against the DAC removes them. The bias block, the diamond and the level shifter
+return to vss, and so must the chip's ibias sink. vss must still be the analog section's own ground pad,
+because the probe's current and the supply current return through it.
 
 ![Output for a 200 mV, 1 MHz square wave on vdd](datasheet_step.png)
 
@@ -164,10 +177,10 @@ measured phase at the loop's crossover.
 
 | Corner | A0 (dB) | p1 (Hz) | p2 (MHz) | Ro (Ohm) | Model bandwidth (kHz) | Transistors (kHz) | Error |
 |---|---|---|---|---|---|---|---|
-| tt | 106.2 | 29.4 | 9.14 | 75.9 | 812.0 | 815.6 | 0.45% |
-| ss_hot | 104.5 | 28.9 | 7.23 | 89.8 | 660.5 | 663.3 | 0.43% |
-| ss_cold | 107.7 | 24.2 | 8.80 | 68.4 | 797.0 | 802.2 | 0.65% |
-| ff_cold | 107.3 | 31.9 | 11.62 | 65.1 | 1007.9 | 1011.2 | 0.33% |
+| tt | 106.2 | 29.4 | 9.07 | 75.9 | 812.5 | 816.2 | 0.46% |
+| ss_hot | 104.5 | 28.9 | 7.18 | 89.8 | 660.9 | 663.8 | 0.44% |
+| ss_cold | 107.7 | 24.2 | 8.73 | 68.4 | 797.5 | 802.8 | 0.66% |
+| ff_cold | 107.3 | 31.9 | 11.53 | 65.1 | 1008.5 | 1011.9 | 0.34% |
 
 ### Electron temperature from a swept probe
 
@@ -209,8 +222,9 @@ vss tap ring. out, vdd and vss run in met1 and met2 together.
 
 ![sitbias_divider](sitbias_divider.png)
 
-The divider (63.9 x 96.2 um) is one row of dummy, seven upper units, the two lower units, seven upper units
-and dummy, so every resistor's centroid is the row's centre.
+The divider (65.3 x 97.5 um) is one row of dummy, seven upper units, the two lower units, seven upper units
+and dummy, so every resistor's centroid is the row's centre. The row lies in one n-well tied to ref by its
+n-tap ring, inside the vss substrate ring, so the poly's body capacitance returns to agnd.
 
 ## Generated figures
 

@@ -157,11 +157,27 @@ divider_ref_to_vss.
 
 ## Driver: ground rejection at 1 MHz is a few dB
 
-The stretch row ground_rejection_1meg reads 2.65 to 3.76 dB against its 30 dB (signoff run of 2026-12-23,
-extracted core). Above the loop's bandwidth the Miller capacitor ties ncs to out1, and the NMOS common-source
-stage then holds ncs, and the output with it, at a fixed height above vss. That is the same choice that gives
-the supply its rejection, so it is not traded away. The datasheet requires vss to be the analog section's own
-ground pad instead, and the row stays printed as missed.
+The row ground_rejection_1meg read 2.65 to 3.76 dB against its 30 dB (signoff run of 2026-12-23, extracted
+core), when it was a stretch row. Above the loop's bandwidth the Miller capacitor ties ncs to out1, and the
+NMOS common-source stage then holds ncs, and the output with it, at a fixed height above its own source,
+which was vss. The OTA's NMOS devices, their bodies and the nulling resistor's body now return to agnd, and
+the divider's resistors sit in an n-well at ref. The row now gates, and reads 36.8 to 38.9 dB.
+
+## Driver: the gain stage on agnd alone left the divider's body on vss
+
+With only the OTA moved to agnd, the ground testbench gave 53.4 dB at 10 kHz and 17.4 dB at 1 MHz (tt,
+`signoff sim` of 2026-12-23, divider extracted on bare substrate), short of the 60 and 30 dB rows. Each
+resistor's body capacitance of about 25 fF to the substrate, spread along the fb leg's 17.5 kOhm, still fed
+vss into fb. Drawn over an n-well tied to ref, with the vss ring outside it, the divider lifts the figures to
+75.0 and 37.9 dB at tt (same day, divider extracted). With the schematic divider's body on ref they were 79.7
+and 41.9 dB. The rest is the metal over the bare substrate at the row's heads and the ring.
+
+## Ground testbench: the agnd line's figures were lost between sweeps
+
+The first agnd-line measurement ran two DC sweeps with `alter` between them and took each output from its
+own plot. ngspice drops a vector of an earlier plot from expressions in the next one, and `set` keeps only six
+digits, 10 uV of a 2.25 V output. The testbench now sweeps vin and the line's resistor together in one DC run
+and takes all four outputs from one vector.
 
 ## Ground testbench: the shift read in whole microvolts
 
