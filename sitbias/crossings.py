@@ -8,7 +8,8 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
+
+from sitbias.options import positive, read_toml
 
 CONFIG = "crossings/sitbias.toml"
 
@@ -151,13 +152,7 @@ def describe(process, pdk_root):
 
 def load(path):
     """Corners, rows and cells of a configuration with its includes, as signoff adds them up."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise CrossingError(f"cannot read configuration {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"configuration {path} is not TOML: {error}") from None
+    table = read_toml(path, "configuration", CrossingError)
     included = table.get("include", [])
     library = table.get("library", {})
     found = {
@@ -367,12 +362,6 @@ def report(results, config, pdk_root):
                   f"With 10 uA drawn, the ibias pin sits between {low[0]:.3f} V ({low[1]}) and {high[0]:.3f} V ({high[1]})",
                   "over the corners of the limits and the crossings."]
     return "\n".join(lines) + "\n", past
-
-
-def positive(text):
-    if not text.isdigit() or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
-    return int(text)
 
 
 def main(argv=None):

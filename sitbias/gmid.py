@@ -8,11 +8,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from sitbias.options import positive, read_toml
 from sitbias.raw import RawFileError, read_raw
 
 DEVICES = {
@@ -33,13 +33,7 @@ class GmidError(ValueError):
 
 
 def corners_from_limits(path):
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except OSError as error:
-        raise GmidError(f"cannot read limits {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise GmidError(f"limits {path} is not TOML: {error}") from None
+    limits = read_toml(path, "limits", GmidError)
     if limits.get("kit") != KIT:
         raise GmidError(f"{path}: kit is {limits.get('kit')!r}, but the tables are built for {KIT!r} only")
     corners = limits.get("corner", [])
@@ -229,12 +223,6 @@ def build(limits, out_dir, jobs):
     for part in parts:
         os.replace(part, part.removesuffix(".part"))
         print(f"gmid: wrote {part.removesuffix('.part')}")
-
-
-def positive(text):
-    if not text.isdigit() or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text!r}")
-    return int(text)
 
 
 def main(argv=None):
