@@ -18,7 +18,7 @@ cload out agnd 50p
 
 * ngspice gives a PMOS its Vsd and Vsdsat as positive numbers here.
 .control
-save v(out) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.mirror) v(xdut.xcore.xota.out1)
+save v(out) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.mirror) v(xdut.xcore.csg)
 + @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm_inp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 op
@@ -27,7 +27,7 @@ let inn_v = @m.xdut.xcore.xota.xm_inn.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xd
 let margin_v = (inp_v + inn_v - abs(inp_v - inn_v)) / 2
 let tail_v = v(xdut.xcore.xota.tail)
 let mirror_v = v(xdut.xcore.xota.mirror)
-let out1_v = v(xdut.xcore.xota.out1)
+let out1_v = v(xdut.xcore.csg)
 let out_v = v(out)
 echo "margin_v = $&margin_v"
 echo "inp_margin_v = $&inp_v"

@@ -9,8 +9,9 @@ xcore vdd vss agnd vddl en ibias vin out out sitbias_core
 .subckt sitbias_core vdd vss agnd vddl en ibias vin out sense
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
-xota vdd vss agnd vin fb ncs bp bpc pd pd_lv sitbias_ota
-xdiamond vdd vss ncs out bp bn pd pd_lv pg sitbias_diamond
+xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
+xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk sitbias_diamond
+xlimit vdd vss isrc isnk csg bp bn sitbias_limit
 xdivider sense fb agnd vss sitbias_divider
 
 * DEEP N-WELL POCKETS OF THE DIAMOND
@@ -40,6 +41,9 @@ cw_out out vss 150f                 $ estimate: output bus to the probe pad
 cw_fb fb vss 25f                    $ estimate: divider tap to the pair
 cw_agnd agnd vss 40f                $ estimate: Kelvin line from the agnd pin to the divider
 cw_ncs ncs vss 40f                  $ estimate: CS drain to the diamond
+cw_isrc isrc vss 40f                $ estimate: sense line from the diamond to the limit
+cw_isnk isnk vss 40f                $ estimate
+cw_csg csg vss 5f                   $ estimate: the limit sits beside the OTA's CS stage
 cw_pd pd vss 60f                    $ estimate: power-down line to every pull
 cw_pdb pdb vss 60f                  $ estimate
 cw_pdlv pd_lv vss 60f               $ estimate

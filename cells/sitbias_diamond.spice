@@ -1,4 +1,4 @@
-.subckt sitbias_diamond vdd vss in out bp bn pd pd_lv pg
+.subckt sitbias_diamond vdd vss in out bp bn pd pd_lv pg isrc isnk
 
 * P1 FOLLOWER AND ITS SOURCE
 * Five bp units, gm/ID 10 at L=1 (pfet tt), 0.93 uA/um. They are repeated, because a w=50
@@ -39,6 +39,12 @@ xp2_5 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=280 l=1 ad=81.2 as=81.2 pd=5
 xp2_6 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps=560.58
 xp2_7 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps=560.58
 xp2_8 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps=560.58
+
+* LIMIT SENSE DEVICES
+* Each shares its output device's gate, source and well at 1/50 of its width, and hands its
+* drain current to sitbias_limit.
+xsense_n isrc ng out out sky130_fd_pr__nfet_g5v0d10v5 w=9.2 l=1 ad=2.668 as=2.668 pd=18.98 ps=18.98 $ n2 / 50, in n2's pocket
+xsense_p isnk pg out out sky130_fd_pr__pfet_g5v0d10v5 w=44.8 l=1 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ p2 / 50, in p2's well
 
 * POWER-DOWN PULLS
 * Minimum-length switch on 1.4 pF of n2 gate

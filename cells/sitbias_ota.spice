@@ -1,4 +1,4 @@
-.subckt sitbias_ota vdd vss agnd inp inn ncs bp bpc pd pd_lv
+.subckt sitbias_ota vdd vss agnd inp inn ncs out1 bp bpc pd pd_lv
 
 * GROUND RETURN
 * Every NMOS device, its body and the nulling resistor's body sit in one isolated p-well at agnd,

@@ -1,0 +1,60 @@
+sitbias short: out shorted through 10 Ohm to vss, then to vdd, for 100 us each, at 2.25 V
+.include ../cells/sitbias.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven en_drive 0 {vddl}
+ren en_drive en 1k
+vdac dac agnd 0.28125
+rdac dac vin 2k
+xsink ibias 0 bench_sink
+vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
+xdut vdd 0 agnd vddl en ibias vin out sitbias
+cload out agnd 50p
+
+* SHORTS
+* 10 Ohm to vss from 20 to 120 us and to vdd from 170 to 270 us, each closed and
+* opened in 10 ns
+vclose_vss close_vss 0 pwl(0 0 20u 0 20.01u 1 120u 1 120.01u 0)
+vclose_vdd close_vdd 0 pwl(0 0 170u 0 170.01u 1 270u 1 270.01u 0)
+bshort_vss out 0 i = v(close_vss) * v(out) / 10
+bshort_vdd vdd out i = v(close_vdd) * (v(vdd) - v(out)) / 10
+
+* Start the enable latch in its enabled state.
+.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
+
+.control
+option method=gear
+save v(out) v(close_vss) v(close_vdd) v(vdd)
+tran 1n 320u 0 20n
+let source_ma = 100 * v(close_vss) * v(out)
+let sink_ma = 100 * v(close_vdd) * (v(vdd) - v(out))
+meas tran level_v avg v(out) from=15u to=20u
+meas tran short_source_ma avg source_ma from=21u to=120u
+meas tran short_source_peak_ma max source_ma from=20u to=120u
+meas tran short_sink_ma avg sink_ma from=171u to=270u
+meas tran short_sink_peak_ma max sink_ma from=170u to=270u
+meas tran source_max_ma max source_ma from=21u to=120u
+meas tran source_min_ma min source_ma from=21u to=120u
+meas tran sink_max_ma max sink_ma from=171u to=270u
+meas tran sink_min_ma min sink_ma from=171u to=270u
+let short_ripple_ma = max(source_max_ma - source_min_ma, sink_max_ma - sink_min_ma)
+echo "short_ripple_ma = $&short_ripple_ma"
+
+* RELEASE
+meas tran after_vss_max max v(out) from=120u to=170u
+meas tran after_vss_min min v(out) from=121u to=170u
+meas tran after_vdd_max max v(out) from=271u to=320u
+meas tran after_vdd_min min v(out) from=270u to=320u
+let overshoot_vss_mv = 1000 * (after_vss_max - level_v)
+let overshoot_vdd_mv = 1000 * (level_v - after_vdd_min)
+echo "overshoot_vss_mv = $&overshoot_vss_mv"
+echo "overshoot_vdd_mv = $&overshoot_vdd_mv"
+let settle_err = abs(v(out) - level_v)
+meas tran late_vss_mv max settle_err from=130u to=170u
+meas tran late_vdd_mv max settle_err from=280u to=320u
+let recovery_mv = 1000 * max(late_vss_mv, late_vdd_mv)
+echo "recovery_error_mv = $&recovery_mv"
+.endc
+.end
