@@ -49,8 +49,10 @@ meas tran after_vdd_max max v(out) from=271u to=320u
 meas tran after_vdd_min min v(out) from=270u to=320u
 let overshoot_vss_mv = 1000 * (after_vss_max - level_v)
 let overshoot_vdd_mv = 1000 * (level_v - after_vdd_min)
+let overshoot_mv = max(0, max(overshoot_vss_mv, overshoot_vdd_mv))
 echo "overshoot_vss_mv = $&overshoot_vss_mv"
 echo "overshoot_vdd_mv = $&overshoot_vdd_mv"
+echo "overshoot_mv = $&overshoot_mv"
 let settle_err = abs(v(out) - level_v)
 meas tran late_vss_mv max settle_err from=130u to=170u
 meas tran late_vdd_mv max settle_err from=280u to=320u
