@@ -42,6 +42,16 @@ meas tran sink_min_ma min sink_ma from=171u to=270u
 let short_ripple_ma = max(source_max_ma - source_min_ma, sink_max_ma - sink_min_ma)
 echo "short_ripple_ma = $&short_ripple_ma"
 
+* time above 5 mA after each short closes, while the gates are moved
+let source_over = source_ma gt 5
+let sink_over = sink_ma gt 5
+meas tran source_over_s integ source_over from=20u to=120u
+meas tran sink_over_s integ sink_over from=170u to=270u
+let source_over_ns = 1e9 * source_over_s
+let sink_over_ns = 1e9 * sink_over_s
+echo "source_over_ns = $&source_over_ns"
+echo "sink_over_ns = $&sink_over_ns"
+
 * RELEASE
 meas tran after_vss_max max v(out) from=120u to=170u
 meas tran after_vss_min min v(out) from=121u to=170u
