@@ -191,3 +191,22 @@ A check added to the datasheet script required each place in values.csv to begin
 space, and refused the offset row's "tt, 3sigma of 30 samples" from a real run, after the unit tests had
 passed on a case file without such a row. The corner may now be followed by a comma, and the test case holds
 a sample, an at-value and a statistic row as signoff writes them.
+
+## Current limit: the first sense ratio left little room under 5 mA
+
+The first limit sensed 1/100 of each output device against a 20 uA reference. Into a 10 Ohm short the
+driver gave 3.24 to 4.02 mA over the corners, but 30 mismatch samples at tt spread it with a sigma of 0.257 mA
+(short testbench, schematic, signoff sim of 2026-12-23), so ff_cold would reach about 4.8 mA at 3 sigma. The
+small sense device and its 20 um of reference carried most of it. The sense devices are now 1/50 of n2 and p2
+against four reference units (40 uA). The short gives 2.83 to 3.71 mA with a sigma of 0.19 mA, and the onset
+(1 mV of droop) stays at 2.07 to 2.36 mA, with 30 samples at tt no lower than 1.85 mA.
+
+## Current limit: the steering devices on the CS gate cost ground rejection
+
+The limit steers its excess current into the CS gate, which is the Miller integrator's input and is referred to
+agnd. The first cut hung two 16 um NMOS and two 10 um PMOS units on it inside the diamond. Their junctions and
+gate overlap to vss and vdd took ground rejection at 10 kHz from 79.7 to 72.9 dB and at 1 MHz from 41.9 to
+36.8 dB (ground testbench, tt, schematic), because every 10 fF from that gate to a rail costs about 2 dB at
+10 kHz. A 40 fF estimate for the line from the diamond to the OTA cost another 8 dB. The steering devices are
+now 2 um wide, and the mirrors moved into sitbias_limit, a leaf placed beside the CS stage, so only the sense
+lines cross from the diamond. The ground testbench gives 76.9 and 40.0 dB at tt on the schematic.
