@@ -33,5 +33,20 @@ while k < 3
 end
 let limit_onset_mv = 1000 * worst
 echo "limit_onset_mv = $&limit_onset_mv"
+
+* ONSET CURRENT
+* Load stepped from -5 to +5 mA at 2.25 V. The onset is the smallest load, each way, that moves
+* out by more than 1 mV, taken without meas so that a limit that never acts reads 5 mA.
+dc iload -5m 5m 0.05m
+let load_ma = 1000 * (-5m + 0.05m * vector(length(v(out))))
+let shift = v(out) - v(out)[100]
+let drawn_out = (shift lt -1m) * (load_ma gt 0)
+let pushed_out = (shift gt 1m) * (load_ma lt 0)
+let onset_drawn_ma = vecmin(load_ma + 10 * (1 - drawn_out))
+let onset_pushed_ma = vecmin(-load_ma + 10 * (1 - pushed_out))
+let onset_drawn_ma = min(onset_drawn_ma, 5)
+let onset_pushed_ma = min(onset_pushed_ma, 5)
+echo "onset_drawn_ma = $&onset_drawn_ma"
+echo "onset_pushed_ma = $&onset_pushed_ma"
 .endc
 .end

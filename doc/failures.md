@@ -200,7 +200,8 @@ driver gave 3.24 to 4.02 mA over the corners, but 30 mismatch samples at tt spre
 small sense device and its 20 um of reference carried most of it. The sense devices are now 1/50 of n2 and p2
 against four reference units (40 uA). The short gives 2.83 to 3.71 mA over the corners, and 2.58 to 3.67 mA with
 a sigma of 0.21 mA over 30 samples at tt. The onset, where out has drooped by 1 mV, lies at 2.13 to 2.36 mA
-over the corners and at no less than 1.94 mA in those samples (same testbenches and date).
+over the corners and at no less than 1.94 mA in those samples (short testbench, and for the onset a finer load
+sweep outside the project's testbenches, schematic, signoff sim of 2026-12-23).
 
 ## Current limit: the steering devices on the CS gate cost ground rejection
 
