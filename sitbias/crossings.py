@@ -74,6 +74,8 @@ PLAN = [
     Step("ota_margin", tuple(CROSSINGS)),
     Step("ota_margin", ("nslow_pfast_hot",), samples=30),
     Step("ground", tuple(CROSSINGS)),
+    Step("limit", tuple(CROSSINGS)),
+    Step("short", tuple(CROSSINGS)),
 ]
 
 # Figures shown in the report, each of which must be printed
@@ -87,6 +89,8 @@ FIGURES = {
     "wake_ncs": ["ncs_at_en_v", "out_before_en_v", "peak_after_v", "wake_us"],
     "ota_margin": ["margin_v", "tail_v", "mirror_v"],
     "ground": ["ground_shift_uv", "gnd_rejection_10k_db", "gnd_rejection_1meg_db", "agnd_current_ua"],
+    "limit": ["limit_onset_mv", "onset_drawn_ma", "onset_pushed_ma"],
+    "short": ["short_source_ma", "short_sink_ma", "overshoot_mv", "recovery_error_mv", "short_ripple_ma"],
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
