@@ -22,8 +22,8 @@ xdivider sense fb agnd vss sitbias_divider
 * node that ngspice cannot settle, so the area is kept near zero and the bottom capacitance
 * is folded into an equivalent perimeter, taken at each junction's reverse bias at tt.
 xpocket_n1 pg vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=247 $ 204.4 um2 and 75.7 um at 3.95 V reverse
-xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1253 $ 1281.9 um2 and 144.5 um at 2.75 V
-xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=260 $ 1798 um2 and 173.2 um at 5 V
+xpocket_n2 out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=1396 $ 1435.8 um2 and 154.3 um at 2.75 V
+xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=278 $ 1967.6 um2 and 183 um at 5 V
 
 * DEEP N-WELL POCKET OF THE OTA
 * Junction estimates at the planned pocket of 60 x 58 um, folded into perimeters as above, until

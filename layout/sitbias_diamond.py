@@ -137,10 +137,15 @@ def mos(x0, y0, w, l, nf, kind, flip=False, body=False, sides=False):
         for xc in stripes[::2]:
             put("mcon", xc - 0.085, w + 0.665, xc + 0.085, w + 0.835)
         if sides:
+            # Side licons count from the body tap, not from the centre, so that
+            # neighbours of another width keep the same licons in a shared tap.
+            count = int((w + 0.11) / 0.34 + 1e-6) + 1
             for xa in (-0.91, width + 0.5):
                 put("tap", xa, 0, xa + 0.41, w + 0.5)
                 put(implant, xa - 0.125, -0.125, xa + 0.535, w + 0.5)
-                fill("licon", xa + 0.12, 0.12, xa + 0.29, w + 0.4)
+                for k in range(count):
+                    top = w + 0.4 - k * 0.34
+                    put("licon", xa + 0.12, top - 0.17, xa + 0.29, top)
                 put("li", xa + 0.12, 0.04, xa + 0.29, w + 0.665)
 
     def span(a, b):
@@ -170,9 +175,14 @@ YL = YB + 0.75                # sink and pulls
 SHARED = 1.41                 # unit spacing that shares a side tap
 P_UNIT = 8 * 1.0 + 9 * 0.5
 N_UNIT = 2 * 1.0 + 3 * 0.5
+SENSE_UNIT = 2 * 1.0 + 3 * 0.5  # either sense device
 
 # P2 ROW AND P1
-p2 = [mos(i * (P_UNIT + SHARED), YT, WP, 1.0, 8, "p", flip=True, body=True, sides=True)
+# The sink sense device takes the row's first place, with its source end on the out rail
+# like the units, so that it shares their well edge, taps and rail.
+sense_p = mos(0.0, YT, 22.4, 1.0, 2, "p", flip=True, body=True, sides=True)
+p2_left = sense_p["x"][1] + SHARED
+p2 = [mos(p2_left + i * (P_UNIT + SHARED), YT, WP, 1.0, 8, "p", flip=True, body=True, sides=True)
       for i in range(8)]
 p2_right = p2[-1]["x"][1]
 box("nwell", -1.5, YT - 1.5, p2_right + 1.5, YT + WP + 1.0)
@@ -186,14 +196,16 @@ box("met2", pg_left, pg_band[0], pg_x + 0.8, pg_band[1])
 
 # N2 ROW AND N1 IN THE DEEP N-WELL
 # n2 ends under the end of p2 so that both sources land on the out rail; n1 sits
-# beyond the riser of ng.
+# beyond the riser of ng. The source sense device heads the row in n2's pocket, its
+# diff at the top so that its source, body tap and side taps line up with the units'.
 n2_left = p2_right - 8 * N_UNIT - 7 * SHARED
 n2 = [mos(n2_left + i * (N_UNIT + SHARED), YB, WN, 1.0, 2, "n", body=True, sides=True)
       for i in range(8)]
+sense_n = mos(n2_left - SHARED - SENSE_UNIT, YB + WN - 4.6, 4.6, 1.0, 2, "n", body=True, sides=True)
 ng_x = pg_x + 1.4                                                      # ng riser
 n1_left = ng_x + 0.8 + 0.35
 n1 = mos(n1_left, YB, WN, 1.0, 2, "n", body=True, sides=True)
-ring_inner = (n2_left - 0.91 - 0.6, YB - 1.0, n1["x"][1] + 0.91 + 0.6, YB + WN + 1.6)
+ring_inner = (sense_n["x"][0] - 0.91 - 0.6, YB - 1.0, n1["x"][1] + 0.91 + 0.6, YB + WN + 1.6)
 separator = (n2[-1]["x"][1] + 0.91 + 0.6, n1_left - 0.91 - 0.6)
 deep = (ring_inner[0] - 1.6, YB - 2.6, ring_inner[2] + 1.6, ring_inner[3] + 1.6)
 box("dnwell", *deep)
@@ -255,6 +267,13 @@ box("met2", pg_left, sink["drain"][0], pg_left + 0.8, pg_band[1])
 box("met1", pg_left, sink["drain"][0], pull_pg["x"][1], sink["drain"][1])
 vias(pg_left, sink["drain"][0], pg_left + 0.8, sink["drain"][1])
 
+# SENSE DEVICES
+# The gate risers run in met2 under the drain bars, which carry isrc and isnk.
+sense_n_riser = sum(sense_n["x"]) / 2 - 0.4
+box("met2", sense_n_riser, ng_band[0], sense_n_riser + 0.8, sense_n["gate"][1])
+sense_p_riser = sum(sense_p["x"]) / 2 - 0.4
+box("met2", sense_p_riser, sense_p["gate"][0], sense_p_riser + 0.8, pg_band[1])
+
 # IN
 in_x = p1["x"][1] + 2.6
 box("met2", p1["x"][1], p1["gate"][0], in_x + 1.0, p1["gate"][1])
@@ -289,6 +308,8 @@ label("pd", *pull_pg["pads"][0])
 label("pd_lv", *pull_pglv["pads"][0])
 label("pg", n1["x"][1] - 0.5, sum(n1["source"]) / 2)
 label("ng", p1["x"][1] - 1.0, sum(p1["source"]) / 2)
+label("isrc", sense_n["x"][0] + 0.5, sum(sense_n["drain"]) / 2)
+label("isnk", sense_p["x"][0] + 0.5, sum(sense_p["drain"]) / 2)
 
 # JUNCTION ESTIMATES
 pockets = {
