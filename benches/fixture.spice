@@ -2,9 +2,9 @@
 
 * Chip bias sink: a cascoded kit NMOS mirror fed with 10 uA, so the ibias pin
 * must stay above Vgs + Vdsat of the sink for the reference to flow.
-.subckt bench_sink pin vss
-vsupply supply vss 3.3
-iref supply top 10u
+.subckt bench_sink pin vss supply=3.3 reference=10u
+vsupply supply vss {supply}
+iref supply top {reference}
 xm_cdiode top top mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_diode mid mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_cout pin top tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
