@@ -43,6 +43,7 @@ down and returns the output to vss through the divider.
 |---|---|---|
 | vdd, ripple and transients included, above the lower of vss and agnd | 5.5 V | the g5v0d10v5 gate oxide is rated for 5.5 V, and in power-down n2's gate, the pulls and the level shifter see the whole supply |
 | agnd against vss | -50 to +50 mV | the OTA's pulls and the diamond's pulls at out see agnd's offset on top of the supply, and the divider's n-well to the substrate conducts from about 0.4 V below vss |
+| out | vss to vdd, beyond them only as the pad cell clamps it | the output current limit acts only between the rails, and beyond them out takes up to 24 mA from 0.7 V through 10 Ohm (see Probe pad below) |
 
 The oxide testbench holds the driver in power-down with vdd at 5.7 V (5.5 V and the peak of 200 mV of
 ripple) and surveys every MOSFET's gate-to-source, gate-to-drain and gate-to-body voltage. With agnd at vss
@@ -50,13 +51,68 @@ the largest is 5.70 V at every corner, so no gate sees more than the supply, but
 of it. With agnd 50 mV below vss the largest is 5.75 V at every corner, on 15 devices: the OTA's pulls, whose
 source is agnd, and the diamond's pulls at out, which the divider returns to agnd (signoff run of 2026-12-23,
 extracted core; the counts are from its tables). With agnd at the bottom of its range, vdd with its ripple
-must therefore stay at or below 5.45 V above vss. The ratings of the probe pad (out forced beyond the rails,
-and the chip unpowered with the plasma present) are not yet characterised.
+must therefore stay at or below 5.45 V above vss.
+
+### Probe pad
+
+The probe can touch the chamber wall, and the plasma can drive it while the chip is unpowered. We short out
+through 10 Ohm to either rail for 100 us with the driver at 2.25 V (short testbench), force it through 10 Ohm
+to 0.7 V below vss and above vdd with the driver enabled at 2.25 V and in power-down (pad testbench), and hold
+the unpowered chip's supplies, en and vin at 0 V with the probe model and 50 pF on out (pad_off testbench).
+The chip's ibias sink is taken as unpowered with the chip. The pad and pad_off testbenches solve DC points,
+because in power-down with out above vdd p2's gate settles by leakage alone, later than a transient would
+reach. Every figure below comes from `signoff sim` of 2026-12-23 at tt, ss_hot, ss_cold and ff_cold on the
+schematics, because the diamond's layout does not yet hold the limit's sense devices. The ranges span the four
+corners, and the corner is the one with the largest current.
+
+| Forced on out | Driver | out | Largest pin currents | Corner | Testbench |
+|---|---|---|---|---|---|
+| 10 Ohm to vss | enabled | near vss | 2.99 to 3.71 mA out of out, peak 33.4 mA | ff_cold | short |
+| 10 Ohm to vdd | enabled | near vdd | 2.83 to 3.00 mA into out, peak 73.8 mA | ff_cold | short |
+| 10 Ohm to -0.7 V | enabled | -0.46 to -0.56 V | 14.2 to 23.9 mA out of out and 14.7 to 24.7 mA into vdd | ff_cold | pad |
+| 10 Ohm to vdd + 0.7 V | enabled | vdd + 0.55 to 0.57 V | 12.6 to 14.7 mA into out and out of vss, 1.2 mA out of vdd at ss_hot | ff_cold | pad |
+| 10 Ohm to -0.7 V | power-down | -0.68 to -0.70 V | 0.20 to 1.95 mA out of out and into vss | ss_hot | pad |
+| 10 Ohm to vdd + 0.7 V | power-down | vdd + 0.58 to 0.61 V | 9.5 to 12.0 mA into out and 8.4 to 11.9 mA out of vss, 2.4 mA out of vdd at ss_hot | ff_cold | pad |
+| probe model, chip unpowered | off | 0.56 to 0.75 V | 1.00 mA into out, 0.994 to 0.997 mA out of vdd into its source | ss_hot | pad_off |
+
+The short currents are the means from 1 us after the short closes to its release, and the peaks come in that
+first microsecond, before the limit's loop takes over from the output pair. agnd carries at most 0.71 mA out
+of the pin, with the driver enabled and out below vss, and en, vin, vddl and ibias carry no more than their
+normal currents in any case.
+
+The limit holds only while out is between the rails. Below vss the CS stage has pulled ncs to agnd, so n2's
+gate stays one Vsg of p1 above it and n2's Vgs grows as out falls. The current then comes from vdd through
+n2's channel, and n2 dissipates about 0.14 W (23.9 mA across 5.96 V at ff_cold). Above vdd the same happens to
+p2, whose gate cannot rise above one Vgs of n1 below vdd, and the current goes through p2's channel to vss.
+n2's drain junctions and its p-well's junction to the deep n-well conduct the rest into vdd, most at ss_hot.
+
+In power-down below vss the current comes from the substrate, through the pulls' n+ at out and pg and the
+sink's n+ drain at pg, all in bare substrate, and through the sink, which conducts backwards into pg, and the
+pulls from pg to out. These junctions inject electrons into the substrate. Above vdd the pulls at pg turn off
+once out passes about a threshold below vdd, pg settles near that level, and p2 conducts to vss. Unpowered,
+out rises until n2's drain junctions and the n2 pocket's junction carry the probe's 1 mA into vdd, at 0.56 to
+0.75 V. A supply that is not held at 0 V is charged by this current.
+
+Two junctions are not fully modelled. The deep n-well pockets are estimates that keep their capacitance but
+understate their forward current, and p2's n-well junction to the substrate is not in the netlist. The well
+junction conducts whenever out is below vss, so the current in power-down below vss can be larger than the
+table shows. The pockets conduct when out is above vdd and when the chip is unpowered, where they would carry
+more of the current into vdd.
+
+### Pad ring
+
+out is meant to reach the probe through the kit's analog pad cell with ESD diodes,
+sky130_ef_io__analog_esd_pad (75 x 200 um). It places five sky130_fd_pr__diode_pw2nd_11v0 diodes from VSSIO to
+the pad and five sky130_fd_pr__diode_pd2nw_11v0 diodes from the pad to VDDIO, so its VDDIO and VSSIO must be
+the chip's vdd and vss. The diodes then clamp out to about a diode drop beyond the rails, which is the range
+of the table above. With the driver enabled the output pair takes the currents of the table before the diodes
+conduct. The kit states no capacitance for the cell, so the diodes and the pad must be counted, from the
+cell's extraction, in the 50 pF of probe and cable load.
+
+## Results
 
 The rows are judged at tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C), ss_cold (4.5 V, -20 C) and ff_cold (5.5 V,
 -20 C), with res and cap at the process's side, and 30 mismatch samples at tt for the gain and offset rows.
-
-## Results
 
 The figures come from `signoff run signoff/sitbias.toml` of 2026-12-23, which ended SIGNOFF PASS. In every
 transistor row the diamond and the divider are simulated from their extracted layouts (capacitance only), and
