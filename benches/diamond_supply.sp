@@ -16,7 +16,7 @@ xbias vdd 0 ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 vdiamond vdd_diamond 0 {vdd}
 vdrive drive 0 2.0
 rdrive drive in 1.29meg
-xdut vdd_diamond 0 in out bp bn pd pd_lv pg isrc isnk sitbias_diamond
+xdut vdd_diamond 0 in out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond
 cload out 0 50p
 
 * SENSE METERS

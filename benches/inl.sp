@@ -19,7 +19,7 @@ vprobe_on factor 0 1
 xprobe out agnd factor bench_probe
 
 .control
-save v(out) v(vdd) v(xdut.xcore.pg) v(xdut.xcore.xdiamond.ng)
+save v(out) v(vdd) v(xdut.xcore.pg) v(xdut.xcore.ng)
 dc vdac 0.18625 0.37625 0.00125
 write inl.raw v(out)
 
@@ -27,7 +27,7 @@ write inl.raw v(out)
 * extraction renumbers the devices
 let sink_vds = v(xdut.xcore.pg)
 let p2_vsg = v(out) - v(xdut.xcore.pg)
-let source_vsd = v(vdd) - v(xdut.xcore.xdiamond.ng)
+let source_vsd = v(vdd) - v(xdut.xcore.ng)
 meas dc sink_vds_v find sink_vds at=0.1875
 meas dc p2_vsg_v find p2_vsg at=0.1875
 meas dc source_vsd_v find source_vsd at=0.375

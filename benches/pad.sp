@@ -33,8 +33,9 @@ rforce target pad 10
 * below pd, with p2 on. A transient of some microseconds would still show p2 off.
 .control
 set low_voltage = 0
+set enabled = 1
 foreach state en pd
-  dc vselect 0 1 0.05
+  dc vselect 0 1 0.01
 
   * PIN CURRENTS
   * Positive into the chip's pin. A source counts positive from its first node through
@@ -58,6 +59,17 @@ foreach state en pd
     let point = length(out_v) - 1
   end
 
+  * LIMIT RANGE
+  * The forcing levels at which out still gives or takes at most the short rows' 5 mA, as out's
+  * distance below vss and above vdd
+  if $enabled = 1
+    let held = abs(out_ma) le 5
+    let held_below_v = -vecmin(out_v + 100 * (1 - held))
+    let held_above_v = vecmax(out_v - 100 * (1 - held)) - v(vdd)[0]
+    echo "pad_limit_below_vss_v = $&held_below_v"
+    echo "pad_limit_above_vdd_v = $&held_above_v"
+  end
+
   * LOW-VOLTAGE PINS
   * The largest so far is carried in a variable, because vectors live in the plot of one sweep.
   let low_voltage_ua = max(vecmax(abs(en_ua)), max(vecmax(abs(vin_ua)), vecmax(abs(vddl_ua))))
@@ -65,6 +77,7 @@ foreach state en pd
   set low_voltage = "$&low_voltage_ua"
 
   alter ven dc = 0
+  set enabled = 0
 end
 echo "pad_low_voltage_ua = $low_voltage"
 .endc

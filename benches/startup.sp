@@ -17,7 +17,7 @@ xdut vdd 0 agnd vddl en ibias vin out sitbias
 cload out agnd 50p
 
 .control
-save v(out) v(xdut.xcore.pd) v(xdut.xcore.xdiamond.ng)
+save v(out) v(xdut.xcore.pd) v(xdut.xcore.ng)
 tran 10n 120u 0 50n
 meas tran off_v max v(out) from=0 to=41u
 meas tran final_v avg v(out) from=110u to=120u
@@ -25,7 +25,7 @@ let outside = (abs(v(out) - final_v) gt 0.01 * final_v) * (time gt 41u)
 let last_exit = vecmax(time * outside) - 41u
 let wake_us = 1e6 * (last_exit + abs(last_exit)) / 2
 meas tran peak_after_v max v(out) from=41u to=120u
-meas tran ng_ramp_peak_v max v(xdut.xcore.xdiamond.ng) from=0 to=10u
+meas tran ng_ramp_peak_v max v(xdut.xcore.ng) from=0 to=10u
 meas tran pd_ramp_peak_v max v(xdut.xcore.pd) from=0 to=10u
 let off_mv = off_v * 1000
 echo "off_mv = $&off_mv"

@@ -19,7 +19,7 @@ cload out agnd 50p
 * The latch, n2's gate and the output start where power-down holds them, so that only
 * ncs is out of place.
 .ic v(xdut.xcore.ncs)={vdd} v(xdut.xcore.pd)={vdd} v(xdut.xcore.pdb)=0 v(xdut.xcore.pd_lv)={vddl}
-.ic v(xdut.xcore.xdiamond.ng)=0 v(out)=0
+.ic v(xdut.xcore.ng)=0 v(out)=0
 
 .control
 save v(out) v(xdut.xcore.ncs)

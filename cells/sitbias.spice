@@ -10,8 +10,8 @@ xcore vdd vss agnd vddl en ibias vin out out sitbias_core
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
-xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk sitbias_diamond
-xlimit vdd vss isrc isnk csg bp bn sitbias_limit
+xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond
+xlimit vdd vss isrc isnk csg bp bn ng pg sitbias_limit
 xdivider sense fb agnd vss sitbias_divider
 
 * DEEP N-WELL POCKETS OF THE DIAMOND
@@ -44,6 +44,8 @@ cw_ncs ncs vss 40f                  $ estimate: CS drain to the diamond
 cw_isrc isrc vss 40f                $ estimate: sense line from the diamond to the limit
 cw_isnk isnk vss 40f                $ estimate
 cw_csg csg vss 5f                   $ estimate: the limit sits beside the OTA's CS stage
+cw_ng ng vss 40f                    $ estimate: n2's gate to the limit's pull
+cw_pg pg vss 40f                    $ estimate
 cw_pd pd vss 60f                    $ estimate: power-down line to every pull
 cw_pdb pdb vss 60f                  $ estimate
 cw_pdlv pd_lv vss 60f               $ estimate

@@ -1,4 +1,4 @@
-.subckt sitbias_diamond vdd vss in out bp bn pd pd_lv pg isrc isnk
+.subckt sitbias_diamond vdd vss in out bp bn pd pd_lv pg isrc isnk ng
 
 * P1 FOLLOWER AND ITS SOURCE
 * Five bp units, gm/ID 10 at L=1 (pfet tt), 0.93 uA/um. They are repeated, because a w=50
