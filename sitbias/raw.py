@@ -1,7 +1,6 @@
 import os
 
 import numpy as np
-from spicelib import RawRead
 
 
 class RawFileError(RuntimeError):
@@ -31,26 +30,62 @@ def read_raw(path, traces):
 
 
 def read_all(path, finite=True):
-    """Every trace of an ngspice raw file, with the sweep first and real.
+    """Every trace of an ngspice binary raw file, with the sweep first and real.
 
     finite=False lets traces other than the sweep hold NaN, for noise vectors that the kit
-    can leave undefined; the caller must then judge them.
+    can leave undefined; the caller must then judge them. Only the file's first plot is read.
     """
     if not os.path.isfile(path):
         raise RawFileError(f"{path}: no such raw file")
-    try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        waves = {name: np.asarray(raw.get_trace(name).get_wave()) for name in names}
-        # ngspice writes the sweep first, and a dc sweep's scale is typed as a voltage
-        waves[names[0]] = np.real(np.asarray(waves[names[0]], dtype=complex))
-    except Exception as error:
-        raise RawFileError(f"{path}: not a readable ngspice raw file ({error})") from error
+    names, values = _read_plot(path)
+    waves = {name: values[:, index] for index, name in enumerate(names)}
+    waves[names[0]] = np.real(waves[names[0]])
     if len(names) < 2 or waves[names[0]].size == 0 or not np.all(np.isfinite(waves[names[0]])):
         raise RawFileError(f"{path}: empty or non-finite sweep axis")
-    for name in names:
-        if waves[name].shape != waves[names[0]].shape:
-            raise RawFileError(f"{path}: trace {name} is short or non-finite")
-        if finite and not np.all(np.isfinite(waves[name])):
-            raise RawFileError(f"{path}: trace {name} is short or non-finite")
+    if finite:
+        for name in names:
+            if not np.all(np.isfinite(waves[name])):
+                raise RawFileError(f"{path}: trace {name} is short or non-finite")
     return names, waves
+
+
+def _read_plot(path):
+    """Names and a (points, variables) array of the first plot, with the data block read once."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise RawFileError(f"{path}: not a readable ngspice raw file (no binary data block)")
+    try:
+        header = data[:marker].decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise RawFileError(f"{path}: not a readable ngspice raw file ({error})") from error
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing and line.startswith("\t"):
+            parts = line.split()
+            if len(parts) < 2:
+                raise RawFileError(f"{path}: unreadable variable line {line!r}")
+            names.append(parts[1])
+            continue
+        listing = False
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        listing = key.strip() == "Variables"
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"].split()
+    except (KeyError, ValueError) as error:
+        raise RawFileError(f"{path}: not a readable ngspice raw file (header lacks {error})") from error
+    if len(names) != count:
+        raise RawFileError(f"{path}: header lists {len(names)} variables, not {count}")
+    kind = np.dtype("<c16") if "complex" in flags else np.dtype("<f8")
+    start = marker + len(b"Binary:\n")
+    size = points * count * kind.itemsize
+    if len(data) - start < size:
+        raise RawFileError(f"{path}: trace data is short ({len(data) - start} of {size} bytes)")
+    values = np.frombuffer(data, dtype=kind, count=points * count, offset=start)
+    return names, values.reshape(points, count).copy()

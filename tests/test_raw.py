@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rawfile import write_raw
+from rawfile import write_complex_raw, write_raw
 from sitbias.raw import RawFileError, read_raw
 
 
@@ -12,6 +12,16 @@ def test_reads_written_columns(tmp_path):
     axis, waves = read_raw(str(path), ["v(out)"])
     assert np.allclose(axis, sweep)
     assert np.allclose(waves["v(out)"], 3 * sweep - 1)
+
+
+def test_reads_complex_columns(tmp_path):
+    path = tmp_path / "ac.raw"
+    frequency = np.logspace(0, 6, 7).astype(complex)
+    response = 8 / (1 + 1j * frequency.real / 1e5)
+    write_complex_raw(path, ["frequency", "v(out)"], [frequency, response])
+    axis, waves = read_raw(str(path), ["v(out)"])
+    assert np.isrealobj(axis) and np.allclose(axis, frequency.real)
+    assert np.allclose(waves["v(out)"], response)
 
 
 def test_missing_file_fails(tmp_path):

@@ -212,3 +212,11 @@ gate overlap to vss and vdd took ground rejection at 10 kHz from 79.7 to 72.9 dB
 10 kHz. A 40 fF estimate for the line from the diamond to the OTA cost another 8 dB. The steering devices are
 now 2 um wide, and the mirrors moved into sitbias_limit, a leaf placed beside the CS stage, so only the sense
 lines cross from the diamond. The ground testbench gives 76.9 and 40.0 dB at tt on the schematic.
+
+## Model testbench: the raw-file reader took 7 GB
+
+The model's noise run writes 2950 traces of 71 points, and the raw-file reader that the project used kept a
+copy of the whole data block for each trace it returned, 7.2 GB for that one file. With four corners run at
+once the machine ran out of memory and the model testbench was killed at ff_cold (signoff run of 2026-12-23).
+sitbias/raw.py now parses the ngspice header itself and reads the binary block once, and the model testbench
+peaks at 0.16 GB.
