@@ -31,6 +31,12 @@ xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=278 $ 
 xpocket_ota agnd vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=3091 $ 3480 um2 and 236 um at 5 V reverse
 xdeep_ota vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=424 $ 3727 um2 and 244.2 um at 5 V
 
+* N-WELL OF P2
+* Junction estimate, as for the divider's well below. Extraction gives the well's 4417 um2 bottom
+* as linear capacitance from out to vss, and this sidewall is what conducts when out is forced
+* below vss.
+xwell_p2 vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=311 $ 117.8 x 37.5 um well at out
+
 * N-WELL OF THE DIVIDER
 * Junction estimate. Extraction gives the well's 5986 um2 bottom to the substrate as a linear
 * capacitor from ref, so only the sidewall of its 316 um edge stands here, at zero bias.

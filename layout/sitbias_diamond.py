@@ -316,6 +316,7 @@ pockets = {
     "pocket_n1": (separator[1], ring_inner[1], ring_inner[2], ring_inner[3]),
     "pocket_n2": (ring_inner[0], ring_inner[1], separator[0], ring_inner[3]),
     "deep_nwell": deep,
+    "p2_well": (-1.5, YT - 1.5, p2_right + 1.5, YT + WP + 1.0),
 }
 for name, (x0, y0, x1, y1) in pockets.items():
     print(f"junction estimate {name} area_um2={(x1 - x0) * (y1 - y0):.1f} "

@@ -209,9 +209,11 @@ The limit steers its excess current into the CS gate, which is the Miller integr
 agnd. The first cut hung two 16 um NMOS and two 10 um PMOS units on it inside the diamond. Their junctions and
 gate overlap to vss and vdd took ground rejection at 10 kHz from 79.7 to 72.9 dB and at 1 MHz from 41.9 to
 36.8 dB (ground testbench, tt, schematic), because every 10 fF from that gate to a rail costs about 2 dB at
-10 kHz. A 40 fF estimate for the line from the diamond to the OTA cost another 8 dB. The steering devices are
-now 2 um wide, and the mirrors moved into sitbias_limit, a leaf placed beside the CS stage, so only the sense
-lines cross from the diamond. The ground testbench gives 76.9 and 40.0 dB at tt on the schematic.
+10 kHz. A 40 fF estimate for the line from the diamond to the OTA cost another 8 dB. The mirrors moved into
+sitbias_limit, a leaf placed beside the CS stage, so only the sense lines cross from the diamond, and the
+steering devices and their diodes shrank to 2 um and then to 0.5 um. At ss_cold with the diamond extracted the
+ground testbench now gives 72.3 and 35.9 dB, against 71.9 and 35.6 dB at 2 um and 73.2 and 36.7 dB with
+nothing on the CS gate (signoff sim of 2026-12-23).
 
 ## Model testbench: the raw-file reader took 7 GB
 
