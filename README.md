@@ -11,8 +11,12 @@ g5v0d10v5 devices and res_high_po feedback resistors. It amplifies the 187.5 to 
  en (vddl domain) ---[ sitbias_lshift ]-- pd pdb pd_lv -----> all pulls    |
                                                                            |
  vin --(+)[ sitbias_ota ]--ncs--[ sitbias_diamond ]--+-- out --> probe, 50 pF
-        (-)  PMOS pair, mirror,    p1 n1 followers   |
-         |   Miller CS stage       n2 p2 output pair |
+        (-)  PMOS pair, mirror,  | p1 n1 followers   |
+         |   Miller CS stage     | n2 p2 output pair |
+         |      ^ CS gate        | sense devices     |
+         |      |                |  | isrc isnk      |
+         |   [ sitbias_limit ]<--+--+ ng pg          |
+         |                                           |
          +------fb------[ sitbias_divider 14 : 2 ]---+
          |                        |
  agnd (DAC ground) --+------------+ ref, the divider's n-well
@@ -31,9 +35,18 @@ isolated p-well at agnd, and the divider's resistors in an n-well at ref. Above 
 capacitor makes the output follow the node that the CS source returns to, so with both on agnd the chip's
 ground bounce on vss stays off the probe at 1 MHz as well.
 
-The diamond with its output pair and the divider are drawn, because their matching, wells and wiring set
-the gain, the idle current and the supply rejection. Every row is simulated with both blocks extracted. The
-OTA, bias and level shifter are schematic.
+The output current is limited in both directions, because the probe can touch the chamber wall or be shorted
+by an arc. A sense device at 1/50 of each output device shares its gate, source and well, and sitbias_limit
+compares its current with four units of the bias current. Below that threshold the limit conducts nothing.
+Above it the excess is mirrored into the CS gate, so that the Miller capacitor holds ncs at the limit, and also
+pulls n2's or p2's gate directly, which keeps the limit holding when out is forced beyond a rail. A short
+through 10 Ohm to either rail then draws at most a few milliamps, and out returns to its level without
+overshoot when it is released.
+
+The diamond with its output pair and the limit's sense devices, and the divider, are drawn, because their
+matching, wells and wiring set the gain, the idle current, the limit's ratio and the supply rejection. Every
+row is simulated with both blocks extracted. The OTA, bias block, level shifter and sitbias_limit are
+schematic.
 
 A Python model of the loop (sitbias/model.py) takes its parameters from block runs at each corner and agrees
 with the transistors' closed-loop bandwidth within 0.7%. It runs full 10 ms sweeps into the probe model and
@@ -57,38 +70,48 @@ is the product's datasheet.
 
 The table comes from spec/table.md of `signoff run signoff/sitbias.toml` (run of 2026-12-23 on this
 revision, SIGNOFF PASS). In the rows marked "extracted core" the diamond and the divider are simulated from
-their extracted layouts (capacitance only), and the OTA, bias block and level shifter from their schematics,
-with junction areas and estimated wire loads. Rows marked "model" come from sitbias/model.py, whose parameters
+their extracted layouts (capacitance only), and the OTA, bias block, level shifter and sitbias_limit from their
+schematics, with junction areas and estimated wire loads. Rows marked "model" come from sitbias/model.py, whose parameters
 the model testbench takes from block runs with the same netlists. Rows run at tt, ss_hot, ss_cold and ff_cold,
 with 30 mismatch samples at tt for the gain and offset rows.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Closed-loop gain | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | extracted core |
-| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.988 to 8.017 V/V | tt | extracted core |
+| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.984 to 8.016 V/V | tt | extracted core |
 | Phase margin into 50 pF, out of 1.5, 2.25, 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V | extracted core |
 | Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot | extracted core |
-| Ramp nonlinearity into the probe model | at most 10 mV | 0.013 mV | ss_hot | extracted core |
-| Supply rejection at 10 kHz | at least 40 dB | 83.0 dB | ss_hot | extracted core |
-| Supply step, 200 mV at 1 MHz | at most 20 mV | 9.4 mV | ss_hot | extracted core |
-| Quiescent supply current | at most 1.2 mA | 0.712 mA | tt | extracted core |
+| Ramp nonlinearity into the probe model | at most 10 mV | 0.012 mV | ss_hot | extracted core |
+| Supply rejection at 10 kHz | at least 40 dB | 83.3 dB | ss_hot | extracted core |
+| Supply step, 200 mV at 1 MHz | at most 20 mV | 9.6 mV | ss_hot | extracted core |
+| Quiescent supply current | at most 1.2 mA | 0.721 mA | tt | extracted core |
 | Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt | extracted core |
 | Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
-| Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V | extracted core |
-| Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V | extracted core |
+| Wake time to 1% | at most 20 us | 3.70 us | ss_cold, 4.5 V | extracted core |
+| Output held off during power-up | at most 100 mV | 55.3 mV | ss_hot, 5.5 V | extracted core |
 | Model bandwidth against transistors | at most 10% | 0.66% | ss_cold | model and extracted core |
-| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot | extracted core |
-| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt | extracted core |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.9 dB | ss_hot | extracted core |
+| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.8 mV | tt | extracted core |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
-| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
+| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
-| Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.6 uV | ss_hot | extracted core |
-| Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 73.2 dB | ss_cold | extracted core |
-| Ground rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_cold | extracted core |
+| Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.5 uV | ss_hot | extracted core |
+| Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 72.3 dB | ss_cold | extracted core |
+| Ground rejection at 1 MHz (own row) | at least 30 dB | 35.9 dB | ss_cold | extracted core |
 | Current in the agnd pin at 2.25 V (own row) | at most 200 uA | 139.7 uA | ff_cold | extracted core |
 | Largest gate-oxide voltage in power-down, vdd at 5.7 V (own row) | at most 5.75 V | 5.70 V | every corner | extracted core |
+| Output shift with 1.5 mA drawn or pushed at 1.5, 2.25 and 3.0 V (own row) | at most 1 mV | 0.0096 mV | ss_hot | extracted core |
+| Mean current into a 10 Ohm short to vss, from 1 us after closing (own row) | at most 5 mA | 3.74 mA | ff_cold | extracted core |
+| Mean current from a 10 Ohm short to vdd, the same way (own row) | at most 5 mA | 3.07 mA | ff_cold | extracted core |
+| Overshoot after either 100 us short is released (own row) | at most 100 mV | 0 mV | every corner | extracted core |
+| Distance from the level 10 to 50 us after release (own row) | at most 1 mV | 0.0004 mV | ss_hot | extracted core |
+| Peak-to-peak short current from 1 us after closing (own row) | at most 0.25 mA | 0.025 mA | ff_cold | extracted core |
+| Forcing below vss through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.51 V | ff_cold | extracted core |
+| Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.59 V | ss_hot | extracted core |
+| Current in en, vin or vddl with out forced beyond a rail (own row) | at most 1 uA | 31 pA | ss_hot | extracted core |
+| The same with the chip unpowered and the probe on out (own row) | at most 1 uA | below 1 fA | every corner | extracted core |
 
-The last five rows are taken by the ground and oxide testbenches described below. The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
+The own rows from the output shift with 1 Ohm in vss onwards are taken by the ground, oxide, limit, short and pad testbenches described below. The stability testbench puts the loop crossover at 601 to 931 kHz, with at least 27.3 dB of gain margin, over
 the corners and the crossings (doc/crossings.md).
 
 Each drawn block also signs off alone, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS
@@ -96,25 +119,28 @@ match and one row on its extracted netlist at the same four corners (runs of 202
 
 | Configuration | Row | Limit | Extracted | Cell |
 |---|---|---|---|---|
-| signoff/diamond.toml | diamond supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.542 to 0.571 mA | 139.5 x 81.5 um |
+| signoff/diamond.toml | diamond supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.551 to 0.580 mA | 144.4 x 81.5 um |
+| signoff/diamond.toml | larger sense drain current, the limit's idle current (own row) | at most 20 uA | 8.63 to 9.09 uA | |
 | signoff/divider.toml | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 65.3 x 97.5 um |
 | signoff/divider.toml | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
 
-The diamond's row is its own: the output pair idles at 8 x 50 uA and the two followers draw 50 uA each, so by
-the same count a pair three times its size would draw about 1.3 mA. The divider's 0.5% is its share of the 1%
+The diamond's rows are its own: the output pair idles at 8 x 50 uA, the two followers draw 50 uA each and the
+sense devices 1/50 of the pair's current, so by the same count a pair three times its size would draw about
+1.3 mA. Below its onset the limit's mirrors conduct nothing and its reference devices carry only the sense
+current, which is therefore the limit's idle current. The divider's 0.5% is its share of the 1%
 gain budget. Its 30 samples in that run spread with a sigma of 0.092% of the ratio.
 
 ## Ground and supply limits
 
 The divider's lower end, ref, returns to agnd on its own line, and agnd must be the DAC's ground. agnd carries
 the OTA's tail and CS currents and the divider's, 134 to 140 uA at 2.25 V, and none of the probe's current,
-which returns through vss alone. With 1 Ohm in series with the power vss, the output moves by 4.3 to 8.3 uV as
+which returns through vss alone. With 1 Ohm in series with the power vss, the output moves by 4.3 to 8.5 uV as
 the probe current goes from -1 to +1 mA (ground testbench, signoff run of 2026-12-23, extracted core). With
-the divider returned to vss instead, it moves by 7.24 to 7.35 mV (the planted fault divider_ref_to_vss in the
+the divider returned to vss instead, it moves by 7.25 to 7.36 mV (the planted fault divider_ref_to_vss in the
 same run).
 
-A signal between vss and agnd is rejected by 73.2 to 76.8 dB at 10 kHz and by 36.8 to 38.9 dB at 1 MHz (same
-run). Above the loop's bandwidth the Miller capacitor ties ncs to the CS gate, and the CS device then holds
+A signal between vss and agnd is rejected by 72.3 to 75.4 dB at 10 kHz and by 35.9 to 37.8 dB at 1 MHz (same
+run). The limit's steering devices on the CS gate cost about 0.8 dB of that at 1 MHz (see doc/failures.md). Above the loop's bandwidth the Miller capacitor ties ncs to the CS gate, and the CS device then holds
 ncs a fixed height above its own source. That source, the mirror and the divider's body therefore return to
 agnd. With the OTA's agnd pin on vss the rejection at 1 MHz falls to 1.03 to 2.57 dB (the planted fault
 ota_agnd_to_vss). The bias block, the diamond and the level shifter stay on vss, and so must the chip's ibias
@@ -128,7 +154,7 @@ input.
 
 In power-down n2's gate is pulled to vss while its drain sits at vdd, and the pulls and the level shifter see
 the whole supply in either state. With vdd at 5.7 V (5.5 V and the peak of 200 mV of ripple) the largest
-gate-oxide voltage of the 167 MOSFETs is 5.70 V at every corner (oxide testbench, same run), so no gate sees
+gate-oxide voltage of the 197 MOSFETs is 5.70 V at every corner (oxide testbench, same run), so no gate sees
 more than the supply, and 50 devices see all of it (counted from the tt table of that run). The OTA's pulls
 have their source at agnd and the diamond's pulls at out, which the divider returns to agnd, so with agnd
 50 mV below vss the same testbench finds 5.75 V at every corner, on 15 devices. The g5v0d10v5 gate oxide is
@@ -142,11 +168,12 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
-| iq_24x | the output pair built three times too large, in the schematic and the drawing | iq | 1.60 mA at tt |
+| iq_24x | the output pair built three times too large, in the schematic and the drawing | iq | 1.61 mA at tt |
 | model_bp_to_vss | bp's 10 pF bypass capacitor returned to vss instead of vdd | model_psrr_1meg | 6.5 to 11.6 dB over the corners |
 | ota_agnd_to_vss | the OTA's agnd pin wired to vss in the core | ground_rejection_1meg | 1.03 to 2.57 dB over the corners |
-| divider_ref_to_vss | the divider's lower end returned to vss instead of agnd | ground_shift | 7.24 to 7.35 mV over the corners |
+| divider_ref_to_vss | the divider's lower end returned to vss instead of agnd | ground_shift | 7.25 to 7.36 mV over the corners |
 | divider_fb_tap | the fb tap drawn one unit along the row | LVS of the divider | LVS fails; by count of units the ratio would fall to 16/10 = 1.6 |
+| limit_sense_gate | the source-side sense device's gate riser drawn up to the out rail instead of down to n2's gate band | short_source | 92 to 151 mA over the corners |
 
 ## Using the repository
 
@@ -162,8 +189,8 @@ are listed in signoff/pending, and a run ends SIGNOFF OPEN. signoff takes no pen
 so a missed stretch row is listed there as a comment. The lock check compares signoff/sitbias.limits.toml
 with the locked copy in ../shared/lock when that folder is present beside the clone.
 
-signoff's own table (spec/table.md) labels every row "met on the schematic", because the OTA, bias block and
-level shifter have no layout yet. The diamond and the divider are still simulated from their extracted
+signoff's own table (spec/table.md) labels every row "met on the schematic", because the OTA, bias block,
+level shifter and sitbias_limit have no layout yet. The diamond and the divider are still simulated from their extracted
 netlists in every testbench, as build/signoff/sitbias/netlists/ shows, so this README and the datasheet call
 the source "extracted core".
 
@@ -190,7 +217,7 @@ datasheet's plots to check that the run left every curve they need, prints signo
 | sitbias/ | gm/ID table builder, raw-file reader, the argument types and TOML reading that the commands share (options.py), the nonlinearity fit, the gate-oxide survey (oxide.py), the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
 | signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
 | crossings/ | the configuration of the corner crossings, which includes the driver's |
-| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, ota_agnd_to_vss, divider_ref_to_vss, divider_fb_tap) |
+| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, ota_agnd_to_vss, divider_ref_to_vss, divider_fb_tap, limit_sense_gate) |
 | doc/ | the datasheet and its plots, design review, design failures, the crossing report and the layout pictures |
 
 ## Testbenches
@@ -214,7 +241,11 @@ the oxide testbench's second operating point. The probe model draws I(V) = 2 mA 
 | startup | vdd ramp, vddl 10 us later, en 20 us after that | off_mv, wake_us, peaks of out, n2's gate and pd |
 | ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; operating point at 2.25 V, DC sweep of a -1 to +1 mA load, AC, then vin's ends with 1 mOhm and 1.001 Ohm in the agnd line | agnd_current_ua, ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db, agnd_offset_mv_per_ohm, agnd_gain_err_pct_per_ohm |
 | oxide | power-down operating points with vdd 200 mV above the row's 5.5 V, with agnd at vss and 50 mV below it, each surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices and oxide_agnd_low_max_v, with the worst device's name as ngspice cuts it |
-| diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm | supply_ma at out = 2.25 V |
+| limit | DC sweeps of a load on out: -1.5, 0 and +1.5 mA at 1.5, 2.25 and 3.0 V, then -5 to +5 mA in 50 uA steps at 2.25 V | limit_onset_mv, onset_drawn_ma, onset_pushed_ma |
+| short | transient at 2.25 V: 10 Ohm to vss for 100 us, released, then 10 Ohm to vdd for 100 us, released | short_source_ma and short_sink_ma (means from 1 us after closing), their peaks, the time above 5 mA, short_ripple_ma, overshoot_mv, recovery_error_mv (10 to 50 us after release) |
+| pad | DC points with out forced through 10 Ohm from -0.7 V to vdd + 0.7 V, enabled at 2.25 V and in power-down | out's voltage and the current into every pin at both ends, pad_limit_below_vss_v and pad_limit_above_vdd_v, the largest current in en, vin and vddl |
+| pad_off | DC point of the unpowered chip, supplies held at 0 V, the probe model and 50 pF on out | out's voltage, the current into every pin, the back-drive into vdd |
+| diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm, the sense drains on 0 V meters | supply_ma at out = 2.25 V, sense_ua |
 | divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
 | ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
 | model | command `python3 -m sitbias.blockruns`: model_open.sp breaks the loop at the divider's top (1 GH to out, 1 F to the injection) for the loop gain, the supply path and the output impedance; model_closed.sp runs the closed loop's AC, .noise and a DC ramp into the probe; then the model and its 10 ms sweeps | bw_err_pct, the model's parameters, psrr_1meg_db, noise_uv, and te_err_*_pct for ripple at 10 kHz, 100 kHz and 1 MHz, nonlinearity, noise, gain and offset, and all together |
@@ -242,7 +273,7 @@ diamond and divider extracted, on this revision:
   well, which is the output.
 - bp is bypassed to vdd by 10 pF, thirty times its gate-drain load, because its tracking of vdd above the
   loop's crossover sets the supply-step peak. With 3 pF the step was 11.9 to 13.8 mV over the corners (step
-  testbench, schematic, recorded in doc/failures.md); with 10 pF it is 7.5 to 9.4 mV (signoff run of
+  testbench, schematic, recorded in doc/failures.md); with 10 pF it is 7.7 to 9.6 mV (signoff run of
   2026-12-23, extracted core).
 - The pfet_g5v0d10v5 model does not scale with width across its bins, so every PMOS current source is built
   from repeated w=10 um units, and every drawn finger of a wide device is at least 20 um, inside the bin of its
@@ -263,5 +294,17 @@ diamond and divider extracted, on this revision:
   p-well in a deep n-well at vdd. Until the OTA is drawn, that pocket's junctions stand in sitbias_core as the
   kit's diodes at a planned 60 x 58 um. The OTA keeps its vss port for the p+ ring outside the deep n-well's
   ring, so that LVS of the drawn OTA will see a deep n-well left out as agnd shorted to vss.
+
+- The limit's threshold is taken from the bias current, four bp units against a sense device at 1/50 of n2 and
+  four bn units against one at 1/50 of p2, so it holds over process and temperature without a threshold
+  voltage. The limit's mirrors are off below the threshold and carry only the sense current, so the limit
+  adds about 9 uA of supply current and nothing to any small-signal path.
+- The limit's excess goes to the CS gate rather than to the output devices' gates alone. With only the gates
+  pulled, ncs would sit at a rail during a short and out would overshoot by more than a volt on release. The CS
+  gate is the Miller integrator's input, so every femtofarad from it to a rail costs ground and supply
+  rejection, and the steering devices are 0.5 um wide and sit in their own leaf beside the CS stage.
+- The CS stage cannot take ncs below agnd, which leaves n2's gate one Vsg of p1 above it. The limit's excess
+  therefore also pulls n2's gate down and p2's gate up directly, with a gain of 4, so that it still holds with
+  out forced 0.7 V beyond either rail.
 
 doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.

@@ -10,8 +10,10 @@ stage. It drives a MOS diamond buffer whose output pair (n2 and p2, eight copies
 bodies tied to source) idles at 8 x 50 uA at any output level. A divider of sixteen equal res_high_po units,
 fourteen above fb and two below, closes the loop, and its lower end returns on its own line to agnd, the DAC's
 ground. The gain stage's NMOS devices sit in an isolated p-well at agnd and the divider in an n-well at agnd,
-so the chip's ground bounce on vss stays off the probe. A cross-coupled 1.8 V to 5 V level shifter powers the driver
-down and returns the output to vss through the divider.
+so the chip's ground bounce on vss stays off the probe. The output current is limited to a few milliamps in
+either direction by sense devices at 1/50 of n2 and p2, whose excess over four units of the bias current is
+steered into the common-source stage's gate and onto the output devices' gates. A cross-coupled 1.8 V to 5 V
+level shifter powers the driver down and returns the output to vss through the divider.
 
 ## Ports
 
@@ -43,11 +45,12 @@ down and returns the output to vss through the divider.
 |---|---|---|
 | vdd, ripple and transients included, above the lower of vss and agnd | 5.5 V | the g5v0d10v5 gate oxide is rated for 5.5 V, and in power-down n2's gate, the pulls and the level shifter see the whole supply |
 | agnd against vss | -50 to +50 mV | the OTA's pulls and the diamond's pulls at out see agnd's offset on top of the supply, and the divider's n-well to the substrate conducts from about 0.4 V below vss |
-| out | vss to vdd, beyond them only as the pad cell clamps it | the output current limit acts only between the rails, and beyond them out takes up to 24 mA from 0.7 V through 10 Ohm (see Probe pad below) |
+| out, driver enabled | 0.3 V below vss to 0.3 V above vdd | the current limit holds with out forced through 10 Ohm to at least 0.51 V below vss and 0.59 V above vdd, and beyond that the junctions at out conduct (see Probe pad below) |
+| out, power-down or unpowered | 0.3 V below vss to 0.3 V above vdd | the pulls and the sink at out and pg sit in bare substrate and inject into it below vss (0.20 to 2.16 mA with out at -0.68 to -0.70 V), and above vdd the n2 pocket conducts into vdd |
 
 The oxide testbench holds the driver in power-down with vdd at 5.7 V (5.5 V and the peak of 200 mV of
 ripple) and surveys every MOSFET's gate-to-source, gate-to-drain and gate-to-body voltage. With agnd at vss
-the largest is 5.70 V at every corner, so no gate sees more than the supply, but 50 of the 167 devices see all
+the largest is 5.70 V at every corner, so no gate sees more than the supply, but 50 of the 197 devices see all
 of it. With agnd 50 mV below vss the largest is 5.75 V at every corner, on 15 devices: the OTA's pulls, whose
 source is agnd, and the diamond's pulls at out, which the divider returns to agnd (signoff run of 2026-12-23,
 extracted core; the counts are from its tables). With agnd at the bottom of its range, vdd with its ripple
@@ -57,47 +60,50 @@ must therefore stay at or below 5.45 V above vss.
 
 The probe can touch the chamber wall, and the plasma can drive it while the chip is unpowered. We short out
 through 10 Ohm to either rail for 100 us with the driver at 2.25 V (short testbench), force it through 10 Ohm
-to 0.7 V below vss and above vdd with the driver enabled at 2.25 V and in power-down (pad testbench), and hold
-the unpowered chip's supplies, en and vin at 0 V with the probe model and 50 pF on out (pad_off testbench).
-The chip's ibias sink is taken as unpowered with the chip. The pad and pad_off testbenches solve DC points,
-because in power-down with out above vdd p2's gate settles by leakage alone, later than a transient would
-reach. Every figure below comes from `signoff sim` of 2026-12-23 at tt, ss_hot, ss_cold and ff_cold on the
-schematics, because the diamond's layout does not yet hold the limit's sense devices. The ranges span the four
-corners, and the corner is the one with the largest current.
+from 0.7 V below vss to 0.7 V above vdd with the driver enabled at 2.25 V and in power-down (pad testbench),
+and hold the unpowered chip's supplies, en and vin at 0 V with the probe model and 50 pF on out (pad_off
+testbench). The chip's ibias sink is taken as unpowered with the chip. The pad and pad_off testbenches solve
+DC points, because in power-down with out above vdd p2's gate settles by leakage alone, later than a transient
+would reach. Every figure below comes from `signoff run` of 2026-12-23 at tt, ss_hot, ss_cold and ff_cold
+with the diamond extracted. The ranges span the four corners, and the corner is the one with the largest
+current.
 
 | Forced on out | Driver | out | Largest pin currents | Corner | Testbench |
 |---|---|---|---|---|---|
-| 10 Ohm to vss | enabled | near vss | 2.99 to 3.71 mA out of out, peak 33.4 mA | ff_cold | short |
-| 10 Ohm to vdd | enabled | near vdd | 2.83 to 3.00 mA into out, peak 73.8 mA | ff_cold | short |
-| 10 Ohm to -0.7 V | enabled | -0.46 to -0.56 V | 14.2 to 23.9 mA out of out and 14.7 to 24.7 mA into vdd | ff_cold | pad |
-| 10 Ohm to vdd + 0.7 V | enabled | vdd + 0.55 to 0.57 V | 12.6 to 14.7 mA into out and out of vss, 1.2 mA out of vdd at ss_hot | ff_cold | pad |
-| 10 Ohm to -0.7 V | power-down | -0.68 to -0.70 V | 0.20 to 1.95 mA out of out and into vss | ss_hot | pad |
-| 10 Ohm to vdd + 0.7 V | power-down | vdd + 0.58 to 0.61 V | 9.5 to 12.0 mA into out and 8.4 to 11.9 mA out of vss, 2.4 mA out of vdd at ss_hot | ff_cold | pad |
-| probe model, chip unpowered | off | 0.56 to 0.75 V | 1.00 mA into out, 0.994 to 0.997 mA out of vdd into its source | ss_hot | pad_off |
+| 10 Ohm to vss | enabled | near vss | 3.33 to 3.74 mA out of out, peak 33.1 to 34.8 mA | ff_cold | short |
+| 10 Ohm to vdd | enabled | near vdd | 2.93 to 3.07 mA into out, peak 31.8 to 47.2 mA | ff_cold | short |
+| 10 Ohm to -0.7 V | enabled | -0.65 to -0.66 V | 4.26 to 5.28 mA out of out and 4.38 to 5.52 mA into vdd | ff_cold | pad |
+| 10 Ohm to vdd + 0.7 V | enabled | vdd + 0.63 to 0.67 V | 3.34 to 7.43 mA into out, of which 3.96 mA leaves by vdd at ss_hot | ss_hot | pad |
+| 10 Ohm to -0.7 V | power-down | -0.68 to -0.70 V | 0.20 to 2.16 mA out of out and into vss | ss_hot | pad |
+| 10 Ohm to vdd + 0.7 V | power-down | vdd + 0.64 to 0.70 V | 0.11 to 5.85 mA into out and out of vdd | ss_hot | pad |
+| probe model, chip unpowered | off | 0.57 to 0.76 V | 1.00 mA into out, 0.994 to 0.997 mA out of vdd into its source | ss_hot | pad_off |
 
-The short currents are the means from 1 us after the short closes to its release, and the peaks come in that
-first microsecond, before the limit's loop takes over from the output pair. agnd carries at most 0.71 mA out
-of the pin, with the driver enabled and out below vss, and en, vin, vddl and ibias carry no more than their
-normal currents in any case.
+The short currents are the means from 1 us after the short closes to its release. The peaks come in the first
+8 to 14 ns, while the limit moves n2's and p2's gates, and the current stays above 5 mA for no longer. agnd
+carries at most 0.16 mA out of the pin, with the driver enabled and out below vss, and en, vin, vddl and ibias
+carry no more than their normal currents in any case (the pad_low_voltage_pins rows hold en, vin and vddl to
+1 uA).
 
-The limit holds only while out is between the rails. Below vss the CS stage has pulled ncs to agnd, so n2's
-gate stays one Vsg of p1 above it and n2's Vgs grows as out falls. The current then comes from vdd through
-n2's channel, and n2 dissipates about 0.14 W (23.9 mA across 5.96 V at ff_cold). Above vdd the same happens to
-p2, whose gate cannot rise above one Vgs of n1 below vdd, and the current goes through p2's channel to vss.
-n2's drain junctions and its p-well's junction to the deep n-well conduct the rest into vdd, most at ss_hot.
+With the driver enabled the limit holds beyond the rails as well. The CS stage cannot take ncs below agnd,
+which would leave n2's gate one Vsg of p1 above it, so the limit's excess also pulls n2's gate down and p2's
+gate up directly. out can be forced through 10 Ohm to 0.51 to 0.66 V below vss and to 0.59 to 0.67 V above
+vdd before its current passes 5 mA (rows limit_below_vss and limit_above_vdd). Beyond that, below vss the
+current still comes from vdd through n2, and above vdd the n2 pocket's junction to the deep n-well starts to
+carry current into vdd, most at ss_hot.
 
 In power-down below vss the current comes from the substrate, through the pulls' n+ at out and pg and the
 sink's n+ drain at pg, all in bare substrate, and through the sink, which conducts backwards into pg, and the
 pulls from pg to out. These junctions inject electrons into the substrate. Above vdd the pulls at pg turn off
-once out passes about a threshold below vdd, pg settles near that level, and p2 conducts to vss. Unpowered,
-out rises until n2's drain junctions and the n2 pocket's junction carry the probe's 1 mA into vdd, at 0.56 to
-0.75 V. A supply that is not held at 0 V is charged by this current.
+once out passes about a threshold below vdd, and p2 would conduct, but the limit's pull-up on p2's gate turns
+it off again, so the current is that of the n2 pocket's junction into vdd. Unpowered, out rises until n2's
+drain junctions and the n2 pocket's junction carry the probe's 1 mA into vdd, at 0.57 to 0.76 V. A supply that
+is not held at 0 V is charged by this current.
 
-Two junctions are not fully modelled. The deep n-well pockets are estimates that keep their capacitance but
-understate their forward current, and p2's n-well junction to the substrate is not in the netlist. The well
-junction conducts whenever out is below vss, so the current in power-down below vss can be larger than the
-table shows. The pockets conduct when out is above vdd and when the chip is unpowered, where they would carry
-more of the current into vdd.
+Two junctions are only estimated. The deep n-well pockets are kit diodes whose area is folded into an
+equivalent perimeter, which keeps their capacitance but understates their forward current, and p2's n-well
+stands as its sidewall alone, because extraction gives its bottom as a linear capacitance. Where those
+junctions conduct (out below vss in power-down, above vdd, and unpowered) the real currents can be larger than
+the table shows.
 
 ### Pad ring
 
@@ -116,42 +122,54 @@ The rows are judged at tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C), ss_cold (4.5 V, -
 
 The figures come from `signoff run signoff/sitbias.toml` of 2026-12-23, which ended SIGNOFF PASS. In every
 transistor row the diamond and the divider are simulated from their extracted layouts (capacitance only), and
-the OTA, bias block and level shifter from their schematics with junction areas and estimated wire loads; the
+the OTA, bias block, level shifter and the limit's mirrors from their schematics with junction areas and
+estimated wire loads; the
 table calls this source "extracted core". Model rows come from sitbias/model.py, with its parameters taken
 from block runs at the same corner (see Model below).
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | Closed-loop gain | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | extracted core |
-| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.988 to 8.017 V/V | tt | extracted core |
+| Gain over 30 mismatch samples | 7.92 to 8.08 V/V | 7.984 to 8.016 V/V | tt | extracted core |
 | Phase margin into 50 pF, out of 1.5, 2.25 and 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V | extracted core |
 | Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot | extracted core |
-| Ramp nonlinearity into the probe model | at most 10 mV | 0.013 mV | ss_hot | extracted core |
-| Supply rejection at 10 kHz | at least 40 dB | 83.0 dB | ss_hot | extracted core |
-| Supply step, 200 mV at 1 MHz with 10 ns edges | at most 20 mV | 9.4 mV | ss_hot | extracted core |
-| Quiescent supply current | at most 1.2 mA | 0.712 mA | tt | extracted core |
+| Ramp nonlinearity into the probe model | at most 10 mV | 0.012 mV | ss_hot | extracted core |
+| Supply rejection at 10 kHz | at least 40 dB | 83.3 dB | ss_hot | extracted core |
+| Supply step, 200 mV at 1 MHz with 10 ns edges | at most 20 mV | 9.6 mV | ss_hot | extracted core |
+| Quiescent supply current | at most 1.2 mA | 0.721 mA | tt | extracted core |
 | Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt | extracted core |
 | Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
-| Wake time to 1% | at most 20 us | 3.68 us | ss_cold, 4.5 V | extracted core |
-| Output held off during power-up | at most 100 mV | 50.9 mV | ss_hot, 5.5 V | extracted core |
+| Wake time to 1% | at most 20 us | 3.70 us | ss_cold, 4.5 V | extracted core |
+| Output held off during power-up | at most 100 mV | 55.3 mV | ss_hot, 5.5 V | extracted core |
 | Model bandwidth against the transistors | at most 10% | 0.66% | ss_cold | model and extracted core |
-| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.8 dB | ss_hot | extracted core |
-| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.7 mV | tt | extracted core |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.9 dB | ss_hot | extracted core |
+| Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.8 mV | tt | extracted core |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
-| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_hot | model |
+| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
-| Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.6 uV | ss_hot | extracted core |
-| Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 73.2 dB | ss_cold | extracted core |
-| Ground rejection at 1 MHz (own row) | at least 30 dB | 36.8 dB | ss_cold | extracted core |
+| Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.5 uV | ss_hot | extracted core |
+| Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 72.3 dB | ss_cold | extracted core |
+| Ground rejection at 1 MHz (own row) | at least 30 dB | 35.9 dB | ss_cold | extracted core |
 | Current in the agnd pin at 2.25 V (own row) | at most 200 uA | 139.7 uA | ff_cold | extracted core |
 | Largest gate-oxide voltage in power-down, vdd at 5.7 V (own row) | at most 5.75 V | 5.70 V | every corner | extracted core |
+| Output shift with 1.5 mA drawn or pushed at 1.5, 2.25 and 3.0 V (own row) | at most 1 mV | 0.0096 mV | ss_hot | extracted core |
+| Mean current into a 10 Ohm short to vss, from 1 us after closing (own row) | at most 5 mA | 3.74 mA | ff_cold | extracted core |
+| Mean current from a 10 Ohm short to vdd, the same way (own row) | at most 5 mA | 3.07 mA | ff_cold | extracted core |
+| Overshoot after either 100 us short is released (own row) | at most 100 mV | 0 mV | every corner | extracted core |
+| Distance from the level 10 to 50 us after release (own row) | at most 1 mV | 0.0004 mV | ss_hot | extracted core |
+| Peak-to-peak short current from 1 us after closing (own row) | at most 0.25 mA | 0.025 mA | ff_cold | extracted core |
+| Forcing below vss through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.51 V | ff_cold | extracted core |
+| Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.59 V | ss_hot | extracted core |
+| Current in en, vin or vddl with out forced beyond a rail (own row) | at most 1 uA | 31 pA | ss_hot | extracted core |
+| The same with the chip unpowered and the probe on out (own row) | at most 1 uA | below 1 fA | every corner | extracted core |
 
 Each drawn block also signs off alone, with zero DRC errors, an LVS match and one row on its extracted netlist
 at the same corners (`signoff run` of signoff/diamond.toml and signoff/divider.toml, 2026-12-23):
 
 | Block | Row | Limit | Extracted | Cell |
 |---|---|---|---|---|
-| sitbias_diamond | supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.542 to 0.571 mA | 139.5 x 81.5 um |
+| sitbias_diamond | supply current at out = 2.25 V, no load | 0.3 to 0.8 mA | 0.551 to 0.580 mA | 144.4 x 81.5 um |
+| sitbias_diamond | larger sense drain current, the limit's idle current | at most 20 uA | 8.63 to 9.09 uA | |
 | sitbias_divider | v(out)/v(fb) at the four corners | 7.96 to 8.04 | 8.000 | 65.3 x 97.5 um |
 | sitbias_divider | v(out)/v(fb), 30 samples at tt | 7.96 to 8.04 | 7.987 to 8.015 | |
 
@@ -167,17 +185,17 @@ The closed loop is flat to within 0.1 dB up to 100 kHz and falls 3 dB at 663 kHz
 
 ![Supply rejection against frequency](datasheet_psr.png)
 
-Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does. It is 36.8 to 38.7 dB at
-1 MHz and still falls slowly above, to 30.3 (ss_hot) to 32.3 dB (ff_cold) at 10 MHz (psr testbench, signoff
+Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does. It is 36.9 to 38.7 dB at
+1 MHz and still falls slowly above, to 30.2 (ss_hot) to 32.3 dB (ff_cold) at 10 MHz (psr testbench, signoff
 run of 2026-12-23, extracted core). The supply-step figure below shows the same path in the time domain.
 
 ## Ground
 
 The loop is referred to agnd, so the drop that the output current makes on vss stays out of the gain. With
-1 Ohm in series with the power vss, the output moves by 4.3 to 8.3 uV as the probe current goes from -1 to
-+1 mA. Returned to vss instead, the divider would move it by 7.24 to 7.35 mV (the planted fault
-divider_ref_to_vss). A signal between vss and agnd is rejected by 73.2 to 76.8 dB at 10 kHz and by 36.8 to
-38.9 dB at 1 MHz (ground testbench, signoff run of 2026-12-23, extracted core). Above the loop's bandwidth the
+1 Ohm in series with the power vss, the output moves by 4.3 to 8.5 uV as the probe current goes from -1 to
++1 mA. Returned to vss instead, the divider would move it by 7.25 to 7.36 mV (the planted fault
+divider_ref_to_vss). A signal between vss and agnd is rejected by 72.3 to 75.4 dB at 10 kHz and by 35.9 to
+37.8 dB at 1 MHz (ground testbench, signoff run of 2026-12-23, extracted core). Above the loop's bandwidth the
 Miller capacitor makes the output follow the node to which the common-source stage returns, so that stage,
 its mirror and the divider's body all return to agnd. With the gain stage on vss, rejection at 1 MHz would be
 1.03 to 2.57 dB (the planted fault ota_agnd_to_vss in the same run).
@@ -196,9 +214,9 @@ because the probe's current and the supply current return through it.
 
 ![Closed-loop output impedance and the response to a probe-current step](datasheet_zout.png)
 
-The open-loop output resistance of the diamond is 65 to 90 Ohm. The loop divides it by 1 + beta A, so the
+The open-loop output resistance of the diamond is 64 to 91 Ohm. The loop divides it by 1 + beta A, so the
 closed-loop output impedance is a few milliohms at low frequency and rises at 20 dB a decade to the open-loop
-value near the loop's crossover. A 1 mA step of probe current therefore pulls the output by up to 87 mV
+value near the loop's crossover. A 1 mA step of probe current therefore pulls the output by up to 88 mV
 (ss_hot) within a few nanoseconds, and the loop restores it with a time constant of about 0.25 us. A swept
 probe changes its current over milliseconds, so this error does not reach the fitted curve. Both curves are
 the model's.
@@ -233,10 +251,10 @@ measured phase at the loop's crossover.
 
 | Corner | A0 (dB) | p1 (Hz) | p2 (MHz) | Ro (Ohm) | Model bandwidth (kHz) | Transistors (kHz) | Error |
 |---|---|---|---|---|---|---|---|
-| tt | 106.2 | 29.4 | 9.07 | 75.9 | 812.5 | 816.2 | 0.46% |
-| ss_hot | 104.5 | 28.9 | 7.18 | 89.8 | 660.9 | 663.8 | 0.44% |
-| ss_cold | 107.7 | 24.2 | 8.73 | 68.4 | 797.5 | 802.8 | 0.66% |
-| ff_cold | 107.3 | 31.9 | 11.53 | 65.1 | 1008.5 | 1011.9 | 0.34% |
+| tt | 106.2 | 29.4 | 9.07 | 74.7 | 812.5 | 816.2 | 0.46% |
+| ss_hot | 104.5 | 28.9 | 7.18 | 90.7 | 660.9 | 663.8 | 0.44% |
+| ss_cold | 107.7 | 24.2 | 8.72 | 67.1 | 797.6 | 802.8 | 0.66% |
+| ff_cold | 107.3 | 31.9 | 11.52 | 63.8 | 1008.6 | 1011.9 | 0.33% |
 
 ### Electron temperature from a swept probe
 
@@ -255,12 +273,12 @@ All errors below come from the model (signoff run of 2026-12-23), in percent of 
 
 | Corner | Ripple 10 kHz | Ripple 100 kHz | Ripple 1 MHz | Nonlinearity | Noise | Gain and offset | All |
 |---|---|---|---|---|---|---|---|
-| tt | 0.000002 | 0.000014 | 0.00038 | -0.00035 | 0.0129 | 0.0038 | 0.0168 |
-| ss_hot | 0.000003 | 0.000019 | 0.00036 | -0.0018 | 0.0102 | 0.0047 | 0.0161 |
-| ss_cold | 0.000002 | 0.000014 | 0.00037 | -0.00023 | 0.0127 | 0.0030 | 0.0158 |
-| ff_cold | 0.00000005 | 0.000014 | 0.00021 | 0.00029 | 0.0126 | 0.0033 | 0.0165 |
+| tt | 0.000002 | 0.000014 | 0.00038 | -0.00036 | 0.0129 | 0.0038 | 0.0168 |
+| ss_hot | 0.000003 | 0.000019 | 0.00035 | -0.0018 | 0.0102 | 0.0047 | 0.0161 |
+| ss_cold | 0.000002 | 0.000014 | 0.00035 | -0.00024 | 0.0127 | 0.0030 | 0.0158 |
+| ff_cold | -0.0000004 | 0.000014 | 0.00021 | 0.00028 | 0.0126 | 0.0033 | 0.0165 |
 
-The ripple reaches the output as at most 1.5 mV peak at 1 MHz (ss_hot). It averages out over the many periods inside the
+The ripple reaches the output as at most 1.4 mV peak at 1 MHz (ss_hot). It averages out over the many periods inside the
 retarding window, so its error stays under 0.0004%, far below the 0.5% that the project holds it to. Noise
 gives the largest share. The gain error of -0.004% (7.9997 against 8) scales Te by exactly 1/gain.
 
@@ -272,9 +290,12 @@ ion saturation current within 1e-7.
 
 ![sitbias_diamond](sitbias_diamond.png)
 
-The diamond (139.5 x 81.5 um) holds the five source units, p1 beside the eight p2 units in one n-well at out,
+The diamond (144.4 x 81.5 um) holds the five source units, p1 beside the eight p2 units in one n-well at out,
 n1 beside the eight n2 units in two p-well pockets inside one deep n-well at vdd, and the sink and pulls in a
-vss tap ring. out, vdd and vss run in met1 and met2 together.
+vss tap ring. The limit's sense devices stand at the start of each output row, oriented and pitched as its units:
+the NMOS one (2 x 4.6 um) in n2's pocket and the PMOS one (2 x 22.4 um) in p2's well. out, vdd and vss run in
+met1 and met2 together. sitbias_limit, the limit's mirrors, is still schematic and is to be placed beside the
+OTA's CS stage.
 
 ![sitbias_divider](sitbias_divider.png)
 
