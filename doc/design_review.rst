@@ -7,7 +7,8 @@ later, and a third covered the drawn core (L rows). The H rows are margins and
 statements found wrong on the first landing by runs outside the project's own
 testbenches, and the K rows came from reading the drawn core and from such runs on
 it. The A rows came from a review of the plan to return the gain stage and the
-divider's body to agnd, worked by hand. The table keeps every finding, what was done about it, and the bench, row,
+divider's body to agnd, and the C rows from a review of the plan for the output
+current limit, both worked by hand. The table keeps every finding, what was done about it, and the bench, row,
 planted fault or run that shows it. Runs outside CI are ``make offset300`` and
 ``make crossings``, whose report is doc/crossings.md.
 
@@ -213,22 +214,24 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        at 1 MHz was then 2.65 to 3.76 dB, because the Miller capacitor makes
        the common-source stage follow its own source above the loop's
        bandwidth. The OTA's NMOS devices and the divider's body were later
-       returned to agnd as well (A1 to A3), which lifts it to 36.8 to
-       38.9 dB.
-     - ground testbench: ground_shift row (4.3 to 8.3 uV against 1 mV),
-       ground_rejection_10k row (73.2 to 76.8 dB against 60 dB) and
-       ground_rejection_1meg row (36.8 to 38.9 dB against 30 dB), signoff run
+       returned to agnd as well (A1 to A3), which lifts it to 35.9 to
+       37.8 dB with the current limit in place.
+     - ground testbench: ground_shift row (4.3 to 8.5 uV against 1 mV),
+       ground_rejection_10k row (72.3 to 75.4 dB against 60 dB) and
+       ground_rejection_1meg row (35.9 to 37.8 dB against 30 dB), signoff run
        of 2026-12-23; the planted fault divider_ref_to_vss, which returns ref
-       to vss and fails ground_shift at 7.24 to 7.35 mV; LVS of the divider
+       to vss and fails ground_shift at 7.25 to 7.36 mV; LVS of the divider
        (signoff/divider.toml).
    * - K2
      - n1 and p1 do not share the output units' surroundings: their well edges
        sit 1.5 um away with no neighbour at the output pitch, and their
        centroids lie 25 and 66 um from their rows' centres.
      - medium
-     - Not yet mended. The diamond is redrawn with each output row split in
-       two halves, its follower at the centre and dummies beside it and at the
-       row's ends, together with the output current limit's drawing work.
+     - Not yet mended. The limit's sense devices were added at the start of
+       each output row, pitched and oriented as its units, but the rows were
+       not split. The diamond is to be redrawn with each output row in two
+       halves, its follower at the centre and dummies beside it and at the
+       row's ends, when every leaf is drawn.
      - To come: the diamond's row and LVS in signoff/diamond.toml after the
        redraw.
    * - K3
@@ -237,11 +240,26 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        below -0.6 V injects into the substrate, and with the chip unpowered
        out above vdd + 0.6 V back-powers vdd.
      - medium
-     - Not yet mended. The pad testbenches come with the output current limit,
-       and the guards (the pulls moved into n1's pocket or ringed, a guard
-       around p2's well) with the next drawing work.
-     - To come: pad testbenches with out forced to -0.7 V and to vdd + 0.7 V,
-       and with vdd at 0 and the probe model on out.
+     - The junctions are not yet guarded: the pulls are to move into n1's
+       pocket or be ringed, and p2's well is to get a guard, when every leaf
+       is drawn. The testbench part is done. The pad testbench forces out
+       through 10 Ohm from -0.7 V to vdd + 0.7 V, enabled and in power-down,
+       and the pad_off testbench holds out with the probe model while every
+       supply is at 0 V. Each prints out's voltage and the current into every
+       pin. With the driver enabled the current limit holds beyond either rail
+       (C1 to C5). In power-down below vss the pulls and the sink inject 0.20
+       to 2.16 mA into the substrate, and unpowered the probe drives 0.994 to
+       0.997 mA into vdd through n2's drain junctions and pocket, with out at
+       0.57 to 0.76 V. The datasheet's absolute maximum for out is 0.3 V
+       beyond either rail. p2's well sidewall at out now stands in sitbias_core
+       as a junction estimate, and the pockets' forward current is understated
+       by their folded estimates, which the datasheet states.
+     - pad and pad_off testbenches (signoff run of 2026-12-23, diamond
+       extracted): rows limit_below_vss (0.51 V against at least 0.3 V),
+       limit_above_vdd (0.59 V against 0.3 V), pad_low_voltage_pins and
+       pad_off_low_voltage_pins (en, vin and vddl at most 31 pA against
+       1 uA); the datasheet's absolute-maximum and probe-pad tables. The
+       guards are to come with the drawing of every leaf.
    * - K4
      - In power-down n2's gate sits at vss while its drain sits at vdd, so its
        oxide sees the whole supply, the device's 5.5 V rating with no room for
@@ -251,7 +269,7 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        see the whole supply in either state as well. The datasheet's absolute
        maximum rating limits vdd, ripple included, to 5.5 V.
      - oxide testbench and oxide_powerdown row: with vdd at 5.7 V the largest
-       gate-oxide voltage of any of the 167 MOSFETs is 5.70 V at every corner,
+       gate-oxide voltage of any of the 197 MOSFETs is 5.70 V at every corner,
        so no gate sees more than the supply.
    * - A1
      - A parked 10 mA stage would hang its follower gates from ncs to a
@@ -287,3 +305,60 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - oxide testbench, figure oxide_agnd_low_max_v, printed and not gated:
        5.75 V at every corner, on 15 devices (the OTA's pulls and the
        diamond's pulls at out), signoff run of 2026-12-23.
+   * - C1
+     - A limit that only pulls the output gate back overshoots on release.
+       During a short to vss the CS gate sits at vss and ncs at vdd, so on
+       release out charges toward vdd - Vgs(n2) and the loop regains control
+       only after ncs has slewed several volts, an overshoot of at least
+       1.4 V.
+     - high
+     - sitbias_limit mirrors the excess of each sense device's current over
+       its reference into the CS gate, with a gain of 2 against the pair's
+       20 uA, so the Miller capacitor holds ncs at the limit during the short.
+       On release out follows ncs at the loop's own slew rate.
+     - short_recovery row: no overshoot at any corner after a 100 us short to
+       vss or to vdd, and short_settling, out within 0.44 uV of its level from
+       10 to 50 us after release against 1 mV (short testbench, signoff run of
+       2026-12-23, diamond extracted).
+   * - C2
+     - The short rows had no time base. The 50 pF and the output pair drive
+       a fresh short far above the limit until the gates have moved, so a
+       peak reading fails every corner and a plain mean hides the pulse.
+     - medium
+     - The rows take the mean from 1 us after the short closes, and the
+       testbench prints the peak and the time above 5 mA. The excess also
+       pulls n2's and p2's gates directly with a gain of 4, sized to move
+       them within about 10 ns.
+     - short_source (3.33 to 3.74 mA) and short_sink (2.93 to 3.07 mA)
+       against 5 mA; peaks of 31.8 to 47.2 mA, above 5 mA for 8 to 14 ns
+       (short testbench, same run); planted layout fault limit_sense_gate,
+       which draws the sense gate on out and fails short_source at 92 to
+       151 mA.
+   * - C3
+     - In the 10 mA range the two stages' limits add, and the 1 mA stage runs
+       near its onset.
+     - medium
+     - Not yet built, because the 10 mA stage is not. The 1 mA stage's
+       onset lies at 2.2 to 2.55 mA, and both stages' followers are to run at
+       one current density, with thresholds from the bias current.
+     - To come with the 10 mA stage: limit_onset_hi, short_source_hi and
+       short_sink_hi.
+   * - C4
+     - The high stage's wells lag a short, leaving its NMOS sources below
+       their own p-well.
+     - low
+     - Not yet built, because the 10 mA stage is not. Its wells are to be
+       tied to out through some tens of ohms once the slow swing has ended.
+     - To come with the 10 mA stage: short_source_hi with the well currents
+       printed.
+   * - C5
+     - No row checked the limit's onset, so a soft onset hidden by the loop
+       gain could act in ordinary operation.
+     - low
+     - The threshold is four bias units against a sense device at 1/50, an
+       onset of about 2 mA that holds over process and temperature. Below it
+       the limit's mirrors conduct nothing.
+     - limit_onset row: out within 9.6 uV of its unloaded level with 1.5 mA
+       drawn or pushed at 1.5, 2.25 and 3.0 V against 1 mV (limit testbench,
+       same run), which also prints the onset, the first 50 uA step that moves
+       out by 1 mV, at 2.2 to 2.55 mA.

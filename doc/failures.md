@@ -198,10 +198,11 @@ The first limit sensed 1/100 of each output device against a 20 uA reference. In
 driver gave 3.24 to 4.02 mA over the corners, but 30 mismatch samples at tt spread it with a sigma of 0.257 mA
 (short testbench, schematic, signoff sim of 2026-12-23), so ff_cold would reach about 4.8 mA at 3 sigma. The
 small sense device and its 20 um of reference carried most of it. The sense devices are now 1/50 of n2 and p2
-against four reference units (40 uA). The short gives 2.83 to 3.71 mA over the corners, and 2.58 to 3.67 mA with
-a sigma of 0.21 mA over 30 samples at tt. The onset, where out has drooped by 1 mV, lies at 2.13 to 2.36 mA
-over the corners and at no less than 1.94 mA in those samples (short testbench, and for the onset a finer load
-sweep outside the project's testbenches, schematic, signoff sim of 2026-12-23).
+against four reference units (40 uA). With that change the short gave 2.83 to 3.71 mA over the corners, and
+2.58 to 3.67 mA with a sigma of 0.21 mA over 30 samples at tt. The onset, where out has drooped by 1 mV, lay at
+2.13 to 2.36 mA over the corners and at no less than 1.94 mA in those samples (short testbench, and for the
+onset a finer load sweep outside the project's testbenches, schematic, signoff sim of 2026-12-23). The gate
+pulls of the next note moved the short to 3.33 to 3.74 mA (signoff run of 2026-12-23, diamond extracted).
 
 ## Current limit: the steering devices on the CS gate cost ground rejection
 
@@ -214,6 +215,19 @@ sitbias_limit, a leaf placed beside the CS stage, so only the sense lines cross 
 steering devices and their diodes shrank to 2 um and then to 0.5 um. At ss_cold with the diamond extracted the
 ground testbench now gives 72.3 and 35.9 dB, against 71.9 and 35.6 dB at 2 um and 73.2 and 36.7 dB with
 nothing on the CS gate (signoff sim of 2026-12-23).
+
+## Current limit: lost at ff_cold with out near vss
+
+The pad testbench forced out through 10 Ohm from 0.7 V below vss to 0.7 V above vdd. With the limit acting on
+the CS gate alone, out gave 14 to 24 mA at -0.7 V and took 13 to 15 mA at vdd + 0.7 V, and at ff_cold the
+current passed 5 mA with out still 29 mV above vss (pad testbench, schematic, signoff sim of 2026-12-23). The
+CS stage can take ncs no lower than agnd, which leaves n2's gate one Vsg of p1 above it, about as high as n2
+needs for 5 mA with its source at vss. A harder short to vss than 10 Ohm would not have been limited. The same
+holds for p2, whose gate n1 can lift no higher than one Vgs below vdd. The limit's excess now also pulls n2's
+gate down and p2's gate up through mirrors with a gain of 4. The limit then holds to 0.51 V below vss and
+0.59 V above vdd at every corner (rows limit_below_vss and limit_above_vdd), and the current stays above 5 mA
+for 8 to 14 ns after a short closes instead of 27 to 119 ns (signoff run of 2026-12-23, diamond extracted). A
+gain of 1 was tried first and held only to 0.03 V below vss at ff_cold.
 
 ## Model testbench: the raw-file reader took 7 GB
 
