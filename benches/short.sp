@@ -39,8 +39,28 @@ meas tran source_max_ma max source_ma from=21u to=120u
 meas tran source_min_ma min source_ma from=21u to=120u
 meas tran sink_max_ma max sink_ma from=171u to=270u
 meas tran sink_min_ma min sink_ma from=171u to=270u
-let short_ripple_ma = max(source_max_ma - source_min_ma, sink_max_ma - sink_min_ma)
-echo "short_ripple_ma = $&short_ripple_ma"
+let short_swing_ma = max(source_max_ma - source_min_ma, sink_max_ma - sink_min_ma)
+echo "short_swing_ma = $&short_swing_ma"
+
+* RINGING
+* The current's travel from 1 us after closing to the release, less its net change, so that
+* the limit settling in one step reads zero and every reversal counts twice its size.
+let last = length(time) - 1
+let later = time[1, last]
+let step_source = abs(source_ma[1, last] - source_ma[0, last - 1])
+let step_sink = abs(sink_ma[1, last] - sink_ma[0, last - 1])
+let in_source = (later gt 21u) * (later le 120u)
+let in_sink = (later gt 171u) * (later le 270u)
+let travel_source = mean(step_source * in_source) * length(later)
+let travel_sink = mean(step_sink * in_sink) * length(later)
+meas tran source_21u find source_ma at=21u
+meas tran source_120u find source_ma at=120u
+meas tran sink_171u find sink_ma at=171u
+meas tran sink_270u find sink_ma at=270u
+let reversal_source = (travel_source - abs(source_120u - source_21u)) / 2
+let reversal_sink = (travel_sink - abs(sink_270u - sink_171u)) / 2
+let short_ringing_ma = max(reversal_source, reversal_sink)
+echo "short_ringing_ma = $&short_ringing_ma"
 
 * time above 5 mA after each short closes, while the gates are moved
 let source_over = source_ma gt 5

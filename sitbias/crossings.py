@@ -90,7 +90,7 @@ FIGURES = {
     "ota_margin": ["margin_v", "tail_v", "mirror_v"],
     "ground": ["ground_shift_uv", "gnd_rejection_10k_db", "gnd_rejection_1meg_db", "agnd_current_ua"],
     "limit": ["limit_onset_mv", "onset_drawn_ma", "onset_pushed_ma"],
-    "short": ["short_source_ma", "short_sink_ma", "overshoot_mv", "recovery_error_mv", "short_ripple_ma"],
+    "short": ["short_source_ma", "short_sink_ma", "overshoot_mv", "recovery_error_mv", "short_ringing_ma"],
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

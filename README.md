@@ -105,7 +105,7 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | Mean current from a 10 Ohm short to vdd, the same way (own row) | at most 5 mA | 3.07 mA | ff_cold | extracted core |
 | Overshoot after either 100 us short is released (own row) | at most 100 mV | 0 mV | every corner | extracted core |
 | Distance from the level 10 to 50 us after release (own row) | at most 1 mV | 0.0004 mV | ss_hot | extracted core |
-| Peak-to-peak short current from 1 us after closing (own row) | at most 0.25 mA | 0.025 mA | ff_cold | extracted core |
+| Ringing of the short current from 1 us after closing (own row) | at most 0.25 mA | RINGING | extracted core |
 | Forcing below vss through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.51 V | ff_cold | extracted core |
 | Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.59 V | ss_hot | extracted core |
 | Current in en, vin or vddl with out forced beyond a rail (own row) | at most 1 uA | 31 pA | ss_hot | extracted core |
@@ -242,7 +242,7 @@ the oxide testbench's second operating point. The probe model draws I(V) = 2 mA 
 | ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; operating point at 2.25 V, DC sweep of a -1 to +1 mA load, AC, then vin's ends with 1 mOhm and 1.001 Ohm in the agnd line | agnd_current_ua, ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db, agnd_offset_mv_per_ohm, agnd_gain_err_pct_per_ohm |
 | oxide | power-down operating points with vdd 200 mV above the row's 5.5 V, with agnd at vss and 50 mV below it, each surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices and oxide_agnd_low_max_v, with the worst device's name as ngspice cuts it |
 | limit | DC sweeps of a load on out: -1.5, 0 and +1.5 mA at 1.5, 2.25 and 3.0 V, then -5 to +5 mA in 50 uA steps at 2.25 V | limit_onset_mv, onset_drawn_ma, onset_pushed_ma |
-| short | transient at 2.25 V: 10 Ohm to vss for 100 us, released, then 10 Ohm to vdd for 100 us, released | short_source_ma and short_sink_ma (means from 1 us after closing), their peaks, the time above 5 mA, short_ripple_ma, overshoot_mv, recovery_error_mv (10 to 50 us after release) |
+| short | transient at 2.25 V: 10 Ohm to vss for 100 us, released, then 10 Ohm to vdd for 100 us, released | short_source_ma and short_sink_ma (means from 1 us after closing), their peaks, the time above 5 mA, short_swing_ma (peak to peak from 1 us on), short_ringing_ma (half the current's travel from 1 us on, less its net change), overshoot_mv, recovery_error_mv (10 to 50 us after release) |
 | pad | DC points with out forced through 10 Ohm from -0.7 V to vdd + 0.7 V, enabled at 2.25 V and in power-down | out's voltage and the current into every pin at both ends, pad_limit_below_vss_v and pad_limit_above_vdd_v, the largest current in en, vin and vddl |
 | pad_off | DC point of the unpowered chip, supplies held at 0 V, the probe model and 50 pF on out | out's voltage, the current into every pin, the back-drive into vdd |
 | diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm, the sense drains on 0 V meters | supply_ma at out = 2.25 V, sense_ua |

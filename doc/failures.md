@@ -236,3 +236,12 @@ copy of the whole data block for each trace it returned, 7.2 GB for that one fil
 once the machine ran out of memory and the model testbench was killed at ff_cold (signoff run of 2026-12-23).
 sitbias/raw.py now parses the ngspice header itself and reads the binary block once, and the model testbench
 peaks at 0.16 GB.
+
+## Short testbench: the ringing figure read the limit's settling
+
+The first short_ringing row took the peak-to-peak current from 1 us after the short closed. At fast NMOS and
+slow PMOS, 5.5 V and -20 C it read 0.212 mA against 0.25 mA (make crossings of 2026-12-23), yet the waveform
+held no ringing. The gate pulls held the sink current at 3.22 mA for the first microsecond, and at 1.05 us the
+slower path through the CS gate took over and moved it in one step to 3.01 mA. The row now takes half the
+current's travel over the same window less its net change, which is zero for settling in one direction and
+grows with every reversal. It reads 0.017 mA at that crossing.
