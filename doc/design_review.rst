@@ -50,8 +50,8 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        because at gm/ID 6 its Vgs put the pair in triode at ss_hot and the
        lowest input (see H2). The measured 3-sigma offset is 6.7 mV.
      - offset_3sigma stretch row, 30 samples at tt. ``make offset300`` ran the dc
-       testbench over 300 samples at tt: offset within -6.1 and +6.1 mV at 3
-       sigma, gain 7.976 to 8.018 (diamond and divider extracted).
+       testbench over 300 samples at tt: offset within -6.2 and +6.2 mV at 3
+       sigma, gain 7.981 to 8.019 (diamond and divider extracted).
    * - R4
      - At ss_cold, 1.5 V and -1 mA, p2's gate sits near 0.1 V and n1's sink
        leaves saturation if p2 is an ordinary device.
@@ -331,9 +331,11 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        them within about 10 ns.
      - short_source (3.33 to 3.74 mA) and short_sink (2.93 to 3.07 mA)
        against 5 mA; peaks of 31.8 to 47.2 mA, above 5 mA for 8 to 14 ns
-       (short testbench, same run); planted layout fault limit_sense_gate,
-       which draws the sense gate on out and fails short_source at 92 to
-       151 mA.
+       (short testbench, same run); short_ringing, the current's reversals
+       from 1 us after closing, at most 0.018 mA against 0.25 mA, so the
+       limit's own loop settles without ringing; planted layout fault
+       limit_sense_gate, which draws the sense gate on out and fails
+       short_source at 92 to 151 mA.
    * - C3
      - In the 10 mA range the two stages' limits add, and the 1 mA stage runs
        near its onset.

@@ -105,7 +105,7 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | Mean current from a 10 Ohm short to vdd, the same way (own row) | at most 5 mA | 3.07 mA | ff_cold | extracted core |
 | Overshoot after either 100 us short is released (own row) | at most 100 mV | 0 mV | every corner | extracted core |
 | Distance from the level 10 to 50 us after release (own row) | at most 1 mV | 0.0004 mV | ss_hot | extracted core |
-| Ringing of the short current from 1 us after closing (own row) | at most 0.25 mA | RINGING | extracted core |
+| Ringing of the short current from 1 us after closing (own row) | at most 0.25 mA | 0.018 mA | tt | extracted core |
 | Forcing below vss through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.51 V | ff_cold | extracted core |
 | Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.59 V | ss_hot | extracted core |
 | Current in en, vin or vddl with out forced beyond a rail (own row) | at most 1 uA | 31 pA | ss_hot | extracted core |
@@ -254,15 +254,15 @@ the oxide testbench's second operating point. The probe model draws I(V) = 2 mA 
 
 Two make targets run what is too long or too far from the locked corners for CI. Their last results, with the
 diamond and divider extracted, on this revision:
-- `make offset300`: the dc testbench over 300 mismatch samples at tt. The input offset stays within -6.1 and
-  +6.1 mV at 3 sigma about the mean, and every sample's gain within 7.976 and 8.018.
+- `make offset300`: the dc testbench over 300 mismatch samples at tt. The input offset stays within -6.2 and
+  +6.2 mV at 3 sigma about the mean, and every sample's gain within 7.981 and 8.019.
 - `make crossings`: `signoff sim` on crossings/sitbias.toml, which includes the driver's configuration and adds
   seven crossings named by what their devices do (for g5v0d10v5 the kit's sf is fast NMOS and slow PMOS, fs the
   reverse): ss at -20 C and 4.5 V with low passives, ff at 85 C and 4.5 V with high passives, both skews at
   4.5 V and 85 C and at 5.5 V and -20 C, and fs at -20 C, 5.5 V with vddl of 1.62 V for the level shifter's
   hardest flip. Each runs dc, psr, step, stb, startup and ota_margin, with inl at the skews, ota_margin over 30
-  samples at fs, 4.5 V, 85 C, the ground testbench, and the wake from ncs at vdd at ff_cold, ss_hot and the
-  shifter's crossing. Its report is doc/crossings.md. Every figure there meets its row's limit, and the OTA pair keeps at least
+  samples at fs, 4.5 V, 85 C, the ground, limit and short testbenches, and the wake from ncs at vdd at
+  ff_cold, ss_hot and the shifter's crossing. Its report is doc/crossings.md. Every figure there meets its row's limit, and the OTA pair keeps at least
   0.132 V of Vsd - Vdsat in the worst of the 30 samples.
 
 ## Design notes
@@ -305,6 +305,9 @@ diamond and divider extracted, on this revision:
   rejection, and the steering devices are 0.5 um wide and sit in their own leaf beside the CS stage.
 - The CS stage cannot take ncs below agnd, which leaves n2's gate one Vsg of p1 above it. The limit's excess
   therefore also pulls n2's gate down and p2's gate up directly, with a gain of 4, so that it still holds with
-  out forced 0.7 V beyond either rail.
+  out forced through 10 Ohm to 0.51 V below vss or 0.59 V above vdd at every corner (pad testbench).
+- sitbias_limit is schematic until every leaf is drawn. Its devices sit in the substrate and in n-wells at vdd,
+  so it needs no junction estimate in sitbias_core, and its lines to the diamond and the CS gate carry wire
+  estimates there.
 
 doc/design_review.rst keeps the review of the plan and doc/failures.md the design failures met so far.
