@@ -177,15 +177,15 @@ The least phase margin is 85.144 degrees, at nslow_pfast_hot vset=3.
 
 ### short
 
-| Corner | short_source_ma | short_sink_ma | overshoot_mv | recovery_error_mv | short_ripple_ma |
+| Corner | short_source_ma | short_sink_ma | overshoot_mv | recovery_error_mv | short_ringing_ma |
 |---|---|---|---|---|---|
-| slow_cold_passives_low | 3.5293 | 3.0172 | 0 | 9.2991e-05 | 0.005244 |
-| fast_hot_passives_high | 3.1983 | 2.8986 | 0 | 0.00010006 | 0.024548 |
-| nfast_pslow_hot | 3.2584 | 2.9181 | 0 | 0.00027263 | 0.014269 |
-| nslow_pfast_hot | 3.3373 | 2.9628 | 0.001 | 0.00048822 | 0.031556 |
-| nfast_pslow_cold | 4.1999 | 3.0296 | 0 | 0.00028095 | 0.21184 |
-| nslow_pfast_cold | 3.8908 | 3.0756 | 0 | 7.9183e-06 | 0.060616 |
-| nslow_pfast_cold_vddl_low | 3.8908 | 3.0756 | 0 | 7.9257e-06 | 0.060616 |
+| slow_cold_passives_low | 3.5293 | 3.0172 | 0 | 9.2991e-05 | 0.00020936 |
+| fast_hot_passives_high | 3.1983 | 2.8986 | 0 | 0.00010006 | 0.0026415 |
+| nfast_pslow_hot | 3.2584 | 2.9181 | 0 | 0.00027263 | 0.00026706 |
+| nslow_pfast_hot | 3.3373 | 2.9628 | 0.001 | 0.00048822 | 0.00028381 |
+| nfast_pslow_cold | 4.1999 | 3.0296 | 0 | 0.00028095 | 0.017132 |
+| nslow_pfast_cold | 3.8908 | 3.0756 | 0 | 7.9183e-06 | 0.039451 |
+| nslow_pfast_cold_vddl_low | 3.8908 | 3.0756 | 0 | 7.9257e-06 | 0.039451 |
 
 ## Past a limit
 
