@@ -198,7 +198,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ (about 4 minutes on 8 cores) |
+| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ (about 6 minutes on 8 cores) |
 | `make test` | installs the Python packages and runs the unit tests (under a minute) |
 
 `make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. The model testbench saves
