@@ -38,9 +38,11 @@ def read_all(path, finite=True):
     if not os.path.isfile(path):
         raise RawFileError(f"{path}: no such raw file")
     names, values = _read_plot(path)
+    if len(names) < 2:
+        raise RawFileError(f"{path}: {len(names)} traces, a sweep and at least one more needed")
     waves = {name: values[:, index] for index, name in enumerate(names)}
     waves[names[0]] = np.real(waves[names[0]])
-    if len(names) < 2 or waves[names[0]].size == 0 or not np.all(np.isfinite(waves[names[0]])):
+    if waves[names[0]].size == 0 or not np.all(np.isfinite(waves[names[0]])):
         raise RawFileError(f"{path}: empty or non-finite sweep axis")
     if finite:
         for name in names:
@@ -53,8 +55,8 @@ def _read_plot(path):
     """Names and a (points, variables) array of the first plot, with the data block read once."""
     with open(path, "rb") as handle:
         data = handle.read()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
+    marker = data.find(b"\nBinary:\n") + 1
+    if marker == 0:
         raise RawFileError(f"{path}: not a readable ngspice raw file (no binary data block)")
     try:
         header = data[:marker].decode("ascii").splitlines()
@@ -80,6 +82,8 @@ def _read_plot(path):
         flags = fields["Flags"].split()
     except (KeyError, ValueError) as error:
         raise RawFileError(f"{path}: not a readable ngspice raw file (header lacks {error})") from error
+    if count < 0 or points < 0:
+        raise RawFileError(f"{path}: header gives {count} variables and {points} points")
     if len(names) != count:
         raise RawFileError(f"{path}: header lists {len(names)} variables, not {count}")
     kind = np.dtype("<c16") if "complex" in flags else np.dtype("<f8")

@@ -51,3 +51,10 @@ def test_truncated_binary_fails(tmp_path):
     path.write_bytes(data[: len(data) - 800])
     with pytest.raises(RawFileError):
         read_raw(str(path), ["v(out)"])
+
+
+def test_header_without_traces_fails(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_text("Title: x\nFlags: real\nNo. Variables: 0\nNo. Points: 3\nVariables:\nBinary:\n")
+    with pytest.raises(RawFileError, match="0 traces"):
+        read_raw(str(path), ["v(out)"])
