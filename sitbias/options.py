@@ -19,3 +19,12 @@ def read_toml(path, what, error):
         raise error(f"cannot read {what} {path}: {failure.strerror}") from None
     except tomllib.TOMLDecodeError as failure:
         raise error(f"{what} {path} is not TOML: {failure}") from None
+
+
+def read_lines(path, error):
+    """The UTF-8 text file at path as a list of lines; an unreadable file raises error."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            return stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: unreadable ({failure})") from None

@@ -4,6 +4,7 @@ import argparse
 import re
 import sys
 
+from sitbias.options import read_lines
 from sitbias.raw import run_file
 
 ROWS = ("vgs", "vds", "vbs")
@@ -16,11 +17,7 @@ class ShowTableError(Exception):
 
 def read_show(path):
     """Every device of the table as (name, vgs, vds, vbs), in the order printed."""
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ShowTableError(f"{path}: unreadable ({error})") from None
+    lines = read_lines(path, ShowTableError)
 
     devices = []
     block = None

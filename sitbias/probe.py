@@ -13,6 +13,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import curve_fit
 
+from sitbias.options import read_lines
+
 IIS = 1e-3  # ion saturation current, A
 IES = 2e-3  # electron saturation current, A
 VP = 3.0  # plasma potential, V
@@ -141,11 +143,7 @@ def shaped_noise(frequency, density, rate, count, seed):
 
 def read_trace(path):
     """Voltage in V and current in A from a text file of two columns, commas or spaces between them."""
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: unreadable ({error})") from None
+    lines = read_lines(path, ValueError)
     voltage, current = [], []
     for number, line in enumerate(lines, start=1):
         text = line.split("#", 1)[0].replace(",", " ").split()
