@@ -214,7 +214,7 @@ datasheet's plots to check that the run left every curve they need, prints signo
 | cells/ | one subcircuit a block, and sitbias.spice, the top level that the testbenches include |
 | layout/ | one gdstk script for each drawn block, and plot.py, which draws the layout pictures |
 | benches/ | ngspice testbenches, one for each row of the specification, the drawn blocks' own rows, ota_margin and wake_ncs, and the fixture (bias sink, probe model) |
-| sitbias/ | gm/ID table builder, raw-file reader, the argument types and TOML reading that the commands share (options.py), the nonlinearity fit, the gate-oxide survey (oxide.py), the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
+| sitbias/ | gm/ID table builder, raw-file reader, the argument types and the TOML and text-file reading that the commands share (options.py), the nonlinearity fit, the gate-oxide survey (oxide.py), the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
 | signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
 | crossings/ | the configuration of the corner crossings, which includes the driver's |
 | tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, ota_agnd_to_vss, divider_ref_to_vss, divider_fb_tap, limit_sense_gate) |
