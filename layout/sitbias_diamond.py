@@ -185,7 +185,8 @@ p2_left = sense_p["x"][1] + SHARED
 p2 = [mos(p2_left + i * (P_UNIT + SHARED), YT, WP, 1.0, 8, "p", flip=True, body=True, sides=True)
       for i in range(8)]
 p2_right = p2[-1]["x"][1]
-box("nwell", -1.5, YT - 1.5, p2_right + 1.5, YT + WP + 1.0)
+p2_well = (-1.5, YT - 1.5, p2_right + 1.5, YT + WP + 1.0)
+box("nwell", *p2_well)
 p1_left = p2_right + 1.5 + 2.0 + 1.5
 p1 = mos(p1_left, YT, WP, 1.0, 8, "p", flip=True, body=True, sides=True)
 box("nwell", p1_left - 1.5, YT - 1.5, p1["x"][1] + 1.5, YT + WP + 1.0)
@@ -316,7 +317,7 @@ pockets = {
     "pocket_n1": (separator[1], ring_inner[1], ring_inner[2], ring_inner[3]),
     "pocket_n2": (ring_inner[0], ring_inner[1], separator[0], ring_inner[3]),
     "deep_nwell": deep,
-    "p2_well": (-1.5, YT - 1.5, p2_right + 1.5, YT + WP + 1.0),
+    "p2_well": p2_well,
 }
 for name, (x0, y0, x1, y1) in pockets.items():
     print(f"junction estimate {name} area_um2={(x1 - x0) * (y1 - y0):.1f} "
