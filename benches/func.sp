@@ -2,6 +2,8 @@ sitbias func: power-up, idle current at 2.25 V, then a ramp into the probe
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 * SEQUENCE
 * vddl at 1 us, vdd ramps 0 to 10 us, en at 20 us, idle window 60 to 80 us,
 * output to 1.5 V with the probe on at 80 us, ramp 100 to 200 us.
@@ -9,11 +11,13 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 1u {vddl})
 ven en_drive 0 pwl(0 0 20u 0 20.001u {vddl})
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac agnd pwl(0 0 1u 0.28125 80u 0.28125 81u 0.1875 100u 0.1875 200u 0.375 210u 0.375)
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out sitbias
 cload out agnd 50p
 
 * The probe model is held at zero until 80 us so that the idle current is

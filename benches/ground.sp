@@ -2,6 +2,8 @@ sitbias ground: probe current through 1 Ohm of power ground, rejection of vss, a
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 * GROUNDS
 * The bench's node 0 is the DAC's ground. The power ground reaches the vss pin through 1 Ohm and
 * an AC source, and every supply, the enable driver and the bias sink sit on it, so the whole
@@ -16,16 +18,19 @@ vdd vdd bounce {vdd}
 vddl vddl bounce {vddl}
 ven en_drive bounce {vddl}
 ren en_drive en 1k
+erng rng_drive bounce vddl bounce {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 xsink ibias vss bench_sink
 
 vdac dac 0 0.28125
 rdac dac vin 2k
-xdut vdd vss agnd vddl en ibias vin out sitbias
+xdut vdd vss agnd vddl en rng ibias vin out sitbias
 cload out 0 50p
 iprobe out 0 0                      $ probe current, drawn from out into the DAC's ground
 
-* Start the enable latch in its enabled state.
+* Start the enable latch enabled and the range latch at the chosen range.
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
++ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
 
 .control
 save v(out) v(vss) i(vagnd)

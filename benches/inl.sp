@@ -2,19 +2,24 @@ sitbias inl: DC ramp into the probe model, -1 to +1 mA
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out sitbias
 cload out agnd 50p
 
-* Start the enable latch in its enabled state.
+* Start the enable latch enabled and the range latch at the chosen range.
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
++ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
 vprobe_on factor 0 1
 xprobe out agnd factor bench_probe
 

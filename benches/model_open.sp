@@ -8,11 +8,13 @@ vdd vdd 0 dc {vdd} ac 0
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en ibias vin out sense sitbias_core
+xdut vdd 0 agnd vddl en rng ibias vin out sense sitbias_core
 cload out agnd 50p
 
 * The loop is closed at DC through lbreak and open above about 1 mHz, so sense
@@ -23,6 +25,7 @@ vdrive drive 0 dc 0 ac 0
 itest agnd out dc 0 ac 0
 
 .nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
++ v(xdut.pdr)={vdd * (1 - rng)} v(xdut.pdrb)={vdd * rng} v(xdut.pdr_lv)={vddl * (1 - rng)}
 
 .control
 save v(out) v(sense) v(vdd) v(xdut.fb)

@@ -2,6 +2,8 @@ sitbias pad: out forced to -0.7 V and to vdd + 0.7 V through 10 Ohm, enabled and
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 * Every pin has its own source or meter, so that nothing else returns through it. The DAC,
 * the load and the forcing return to ground, which is agnd's level.
 vdd vdd 0 {vdd}
@@ -10,12 +12,14 @@ vagnd agnd 0 0
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac 0 0.28125
 rdac dac vin 2k
 xsink sink 0 bench_sink
 vmeter_ibias sink ibias 0
 vmeter_out pad out 0
-xdut vdd vss agnd vddl en ibias vin out sitbias
+xdut vdd vss agnd vddl en rng ibias vin out sitbias
 cload pad 0 50p
 
 * FORCING
@@ -25,8 +29,9 @@ vselect select 0 0
 btarget target 0 v = -0.7 + v(select) * (v(vdd) + 1.4)
 rforce target pad 10
 
-* Start the enable latch in its enabled state.
+* Start the enable latch enabled and the range latch at the chosen range.
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
++ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
 
 * These are DC points, not windows of a transient. In power-down with out above vdd the pulls
 * at pg turn off, and pg falls by junction leakage alone until they conduct again a threshold

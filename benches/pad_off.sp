@@ -2,16 +2,20 @@ sitbias pad_off: chip unpowered with its supplies held at 0 V, probe model on ou
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 vdd vdd 0 0
 vss vss 0 0
 vagnd agnd 0 0
 vddl vddl 0 0
 ven en_drive 0 0
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac 0 0
 rdac dac vin 2k
 vmeter_out pad out 0
-xdut vdd vss agnd vddl en ibias vin out sitbias
+xdut vdd vss agnd vddl en rng ibias vin out sitbias
 cload pad 0 50p
 
 * The chip's ibias sink loses its supply with vdd, so the bench sink stays on the pin with its

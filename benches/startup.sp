@@ -2,6 +2,8 @@ sitbias startup: vdd, then vddl, then en; the output must stay low until en
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 * SEQUENCE
 * vdd ramps 0 to 10 us with vddl and en low, vddl ramps 20 to 21 us,
 * en rises at 41 us, and the DAC holds 2.25 V once vddl is up.
@@ -9,11 +11,13 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 20u 0 21u {vddl})
 ven en_drive 0 pwl(0 0 41u 0 41.001u {vddl})
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac agnd pwl(0 0 20u 0 21u 0.28125)
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out sitbias
 cload out agnd 50p
 
 .control

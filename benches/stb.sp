@@ -3,20 +3,24 @@ sitbias stb: loop gain by Tian's method at the divider's top
 .include fixture.spice
 
 .param vset = 2.25
+.param rng = 0
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac agnd {vset / 8}
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en ibias vin out sense sitbias_core
+xdut vdd 0 agnd vddl en rng ibias vin out sense sitbias_core
 cload out agnd 50p
 
-* Start the enable latch in its enabled state.
+* Start the enable latch enabled and the range latch at the chosen range.
 .nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
++ v(xdut.pdr)={vdd * (1 - rng)} v(xdut.pdrb)={vdd * rng} v(xdut.pdr_lv)={vddl * (1 - rng)}
 
 * PROBE
 * The loop is broken between the output node and the divider's top. vinj

@@ -2,6 +2,8 @@ sitbias wake_ncs: wake with ncs forced to vdd in power-down
 .include ../cells/sitbias.spice
 .include fixture.spice
 
+.param rng = 0
+
 * SEQUENCE
 * Supplies are up and en is low at the start, with ncs set to vdd as if leakage had
 * pulled it there during a long power-down. en rises at 2 us.
@@ -9,11 +11,13 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 pwl(0 0 2u 0 2.001u {vddl})
 ren en_drive en 1k
+erng rng_drive 0 vddl 0 {rng}     $ range select, from the vddl domain
+rrng rng_drive rng 1k
 vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out sitbias
 cload out agnd 50p
 
 * The latch, n2's gate and the output start where power-down holds them, so that only

@@ -1,13 +1,14 @@
 * sitbias top level
 
-.subckt sitbias vdd vss agnd vddl en ibias vin out
-xcore vdd vss agnd vddl en ibias vin out out sitbias_core
+.subckt sitbias vdd vss agnd vddl en rng ibias vin out
+xcore vdd vss agnd vddl en rng ibias vin out out sitbias_core
 .ends sitbias
 
 * The core brings the divider's top out as its own port, so that the stability
 * testbench can break the loop there.
-.subckt sitbias_core vdd vss agnd vddl en ibias vin out sense
+.subckt sitbias_core vdd vss agnd vddl en rng ibias vin out sense
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
+xlshift_rng vdd vss vddl rng pdr_lv pdr pdrb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond

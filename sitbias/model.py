@@ -161,7 +161,7 @@ def device_densities(names, waves):
     return devices
 
 
-def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift.",)):
+def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift.", "xlshift_rng.")):
     """Model output noise density: the input-referred density times |G|^2.
 
     The kit gives a fully-on nfet_g5v0d10v5 negative (or undefined) thermal noise. Such a
