@@ -12,7 +12,8 @@ xlshift_rng vdd vss vddl rng pdr_lv pdr pdrb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond
-xlimit vdd vss isrc isnk csg bp bn ng pg sitbias_limit
+xhigh vdd vss ncs out bp bn pd pdr pd_lv pdr_lv isrc isnk ngh pgh sitbias_diamond_hi
+xlimit vdd vss isrc isnk csg bp bn ng pg ngh pgh sitbias_limit
 xdivider sense fb agnd vss sitbias_divider
 
 * DEEP N-WELL POCKETS OF THE DIAMOND
@@ -53,6 +54,8 @@ cw_isnk isnk vss 40f                $ estimate
 cw_csg csg vss 5f                   $ estimate: the limit sits beside the OTA's CS stage
 cw_ng ng vss 40f                    $ estimate: n2's gate to the limit's pull
 cw_pg pg vss 40f                    $ estimate
+cw_ngh ngh vss 150f                 $ estimate: the high stage's gate lines along its output rows
+cw_pgh pgh vss 300f                 $ estimate
 cw_pd pd vss 60f                    $ estimate: power-down line to every pull
 cw_pdb pdb vss 60f                  $ estimate
 cw_pdlv pd_lv vss 60f               $ estimate
