@@ -11,56 +11,103 @@ xnor_lv2 on pdr_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xoff_p off on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_n off on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* RAMP
-* About 1 uA each way from the bias lines into 0.8 pF, so the ramp crosses the rails in about
-* 5 us. Every step of a range change is timed from it. In power-down the bias lines are off,
-* so pd and pd_lv pull it down at once.
-xramp_src ramp_top bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xramp_up ramp off ramp_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xramp_dn ramp off ramp_bot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xramp_snk ramp_bot bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one tenth of a bn unit
-xramp_pd ramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xramp_pdlv ramp pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+* RAMPS
+* Two ramps, each charged and discharged by about 1.4 uA from the bias lines, time a range
+* change. Turning on, the well ramp lifts the p-wells to out first, and the current ramp then
+* raises the followers' current. Turning off, the current ramp falls first and the wells follow
+* once the stage is parked. In power-down the bias lines are off, so pd and pd_lv pull both
+* ramps down at once.
+xwramp_src wramp_top bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.4 uA
+xwramp_up wramp off wramp_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwramp_dn wramp wdown wramp_bot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwramp_snk wramp_bot bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 1.4 uA
+xwramp_pd wramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwramp_pdlv wramp pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcwramp wramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, about 2 V/us
+
+xcramp_src cramp_top bp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.8 uA
+xcramp_up cramp run_b cramp_top vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcramp_dn cramp run_b cramp_bot vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcramp_snk cramp_bot bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xcramp_pd cramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcramp_pdlv cramp pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccramp cramp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF, about 1.1 V/us, so the current ramps over about 2 us
 
 * FOLLOWER BIAS
-* A bn unit feeds the high followers' own diodes through a long device on the ramp, lifted by a
-* diode, so the followers' current grows from zero only once the ramp has passed two thresholds
-* and has released the parks, and falls back to zero before they return.
-xbias_unit bias_tail bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bn unit, 10 uA
-xbias_lift bias_lift bias_lift bias_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_ramp bph ramp bias_lift vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, the current grows over most of the ramp
+* The high followers' own bias diodes take their current from the current ramp in two parts. A
+* tenth of it comes first, through a short device that is fully on about one threshold up the
+* ramp, so that both gates reach their levels while the followers run at a tenth of their current;
+* the rest follows through a device lifted by two diodes, once the gates are in place. With
+* the whole current switched on at once, the gates were still travelling at 70% of it and the
+* pair turned on within 0.2 us.
+xbias_early_unit early_tail bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ a tenth of a bn unit, 1 uA
+xbias_early bph cramp early_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_unit bias_tail bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=14.4 l=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ the other 9 uA
+xbias_lift1 bias_lift1 bias_lift1 bias_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two diodes, so the rest starts after about 1.5 us at a quarter
+xbias_lift2 bias_lift2 bias_lift2 bias_lift1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_ramp bph cramp bias_lift2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reaches 9 uA within about 1 V of its threshold
 xbias_pdiode bph bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as a source unit
-xbias_pmirror bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias_ndiode bnh bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as a bn unit
+xbias_pmirror1 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units, so that bnh keeps up with bph at a tenth of the current
+xbias_pmirror2 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_pmirror3 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_pmirror4 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_ndiode bnh bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four bn units
 xcbph bph vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, PMOS line bypassed to vdd
 xcbnh bnh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+xhold_bph bph unpark vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the lines at the rails only while parked, so the operating point is defined
+xhold_bnh bnh park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PARK
-* park rises only once the ramp has fallen below about one threshold, after the followers'
-* current has gone, and falls as soon as on rises.
-xdet_p ramp_low ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so it trips near the NMOS threshold
-xdet_n ramp_low ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhigh_p ramp_high ramp_low vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhigh_n ramp_high ramp_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark_p1 park_mid on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpark_p2 park ramp_high park_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpark_n1 park on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpark_n2 park ramp_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The stage counts as idle once the bias diode carries under about 1% of its current, read by a
+* copy of the diode at ten times its width against a weak load.
+xseen_p current_seen bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xseen_n current_seen bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one tenth of a bn unit
+xseen_pd current_seen pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds it idle in power-down
+xseen2_p current_idle current_seen vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xseen2_n current_idle current_seen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xseen3_p current_up current_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xseen3_n current_up current_idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SEQUENCE
+* run starts the current ramp once on is high and the well ramp has passed wells_up, near the
+* top of the supply, where every well has reached out. park holds the stage while run is low and
+* the followers' current has gone. The well ramp falls only once the stage is parked.
+xup_p wells_up_b wramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so it trips about one PMOS threshold below vdd
+xup_n wells_up_b wramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xup2_p wells_up wells_up_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup2_n wells_up wells_up_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrun_p1 run_b on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrun_p2 run_b wells_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrun_n1 run_b on run_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrun_n2 run_mid wells_up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrun_ip run run_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrun_in run run_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xpark_p1 park_mid run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpark_p2 park current_up park_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpark_n1 park run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_n2 park current_up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunpark_p unpark park vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xunpark_n unpark park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwdown_p1 wdown_mid on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwdown_p2 wdown unpark wdown_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwdown_n1 wdown on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwdown_n2 wdown unpark vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLLOWER INPUT SWITCH
 * A parked follower gate over a well at vss would hang several picofarads from ncs to vss and
-* carry ground bounce into the loop, so the gates are cut from ncs and parked behind the switch.
-xcut_n in unpark gate vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcut_p in park gate vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpark_gate gate park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* carry ground bounce into the loop, so the gates are cut from ncs and parked at out behind the
+* switch. The switch is an NMOS device on the well ramp, so it closes over about half a
+* microsecond and the charge that moves between ncs and the gates is spread out. A switch
+* closed at once moved ncs by tens of millivolts in nanoseconds, and out with it.
+xcut in wramp gate vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 100 Ohm with the ramp at 4.5 V and ncs at 2.9 V
+xpark_gate gate park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, in n1's p-well
 
 * P1 FOLLOWER AND ITS SOURCE
-* 25 units of the high bias line, 250 uA: five times the first stage's follower at its current
-* density, so that both stages share the load by their widths.
-xsource1 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Both followers run at the first stage's current density, so that both stages share the load
+* by their widths and the first stage carries about a tenth of it. The source follower carries
+* half the sink's current, because n2's gate needs about half the charge of p2's to reach its
+* level, and both gates then arrive together when the stage turns on.
+xsource1 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twelve units of the high bias line, 120 uA
 xsource2 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource3 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource4 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -72,25 +119,11 @@ xsource9 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=2
 xsource10 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource11 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsource12 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource13 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource14 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource15 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource16 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource17 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource18 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource19 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource20 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource21 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource22 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource23 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource24 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource25 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1_1 vss gate ng ng sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58 $ two units of p2 / 16, 2.5 first-stage p1 each
-xp1_2 vss gate ng ng sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
+xp1 vss gate ng ng sky130_fd_pr__pfet_g5v0d10v5 w=672 l=1 ad=194.88 as=194.88 pd=1344.58 ps=1344.58 $ 2.4 first-stage p1, 120 uA at its density
 
 * N1 FOLLOWER AND ITS SINK
 xn1 vdd gate pg wn1 sky130_fd_pr__nfet_g5v0d10v5 w=287.5 l=1 ad=83.375 as=83.375 pd=575.58 ps=575.58 $ five first-stage n1, n2 / 16, in its own p-well
-xsink pg bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 25 bn units, the first stage's Vdsat
+xsink pg bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 25 bn units against the four-unit diode, the first stage's Vdsat
 
 * N2 OUTPUT FOLLOWER
 * Ten times the first stage's n2, as eight devices of ten units; 11 mA sourced at ss_cold keeps
@@ -147,24 +180,22 @@ xsense_p isnk pg out out sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=1 ad=3.248 as=3.2
 
 * P-WELL SWITCHES
 * Each p-well sits at vss while the stage is off, so the deep n-well's capacitance from vdd lands
-* on vss, not on out. Turning on, each tie follows the ramp as a source follower, so its well
+* on vss, not on out. Turning on, each tie follows the well ramp as a source follower, so its well
 * rises no faster than the ramp, and once the ramp is high the tie holds it within tens of ohms.
-* Turning off, the ties open as the ramp falls, and weak pulls take the wells down.
-xtie_n2 out ramp wn2 wn2 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ about 50 Ohm with the ramp at vdd
-xtie_n1 pg ramp wn1 wn1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdrop_n2 wn2 off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a few microamps
-xdrop_n1 wn1 off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Turning off, the ties open as the well ramp falls, and weak pulls take the wells down.
+xtie_n2 out wramp wn2 wn2 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ about 50 Ohm with the ramp at vdd
+xtie_n1 pg wramp wn1 wn1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdrop_n2 wn2 wdown vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a few microamps
+xdrop_n1 wn1 wdown vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdrop_n2lv wn2 pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdrop_n1lv wn1 pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PARKS
-* Weak against the followers' 250 uA, so they only hold the stage once its current has gone.
+* Weak against the followers' current, so they only hold the stage once that current has gone.
 * pg is parked at out, not at vdd, because p2's gate lies over its own well.
-xpark_ng ng park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpark_ng ng park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ at out, where n2 is off and about 1 V from its level, so ng and pg travel alike on turning on
 xpark_nglv ng pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_pg pg park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ in n1's p-well, not in bare substrate
-xpark_bph bph unpark vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpark_bnh bnh park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * JUNCTION ESTIMATES
 * At the planned pockets and wells until the stage is drawn: ten times the first stage's n2 pocket
