@@ -185,16 +185,17 @@ xsense_p isnk pg out out sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=1 ad=3.248 as=3.2
 * Turning off, the ties open as the well ramp falls, and weak pulls take the wells down.
 xtie_n2 out wramp wn2 wn2 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ about 50 Ohm with the ramp at vdd
 xtie_n1 pg wramp wn1 wn1 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdrop_n2 wn2 wdown vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a few microamps
-xdrop_n1 wn1 wdown vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdrop_n2lv wn2 pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdrop_n1lv wn1 pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrop_n2 wn2 wdown vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 18 uA at 5 V, so the well takes about 1 us to fall
+xdrop_n1 wn1 wdown vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrop_n2lv wn2 pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 12 uA from vddl, enough to hold the well through a vdd ramp
+xdrop_n1lv wn1 pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PARKS
 * Weak against the followers' current, so they only hold the stage once that current has gone.
 * pg is parked at out, not at vdd, because p2's gate lies over its own well.
 xpark_ng ng park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ at out, where n2 is off and about 1 V from its level, so ng and pg travel alike on turning on
-xpark_nglv ng pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_ngpd ng pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in power-down at vss, against the park at out, to hold n2 off through a vdd ramp
+xpark_nglv ng pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpark_pg pg park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ in n1's p-well, not in bare substrate
 
 * JUNCTION ESTIMATES
