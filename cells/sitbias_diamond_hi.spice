@@ -54,8 +54,14 @@ xbias_pmirror4 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2
 xbias_ndiode bnh bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four bn units
 xcbph bph vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, PMOS line bypassed to vdd
 xcbnh bnh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
-xhold_bph bph unpark vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the lines at the rails only while parked, so the operating point is defined
-xhold_bnh bnh park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Three long devices in series hold each line at its rail with about 1 uA while the current ramp
+* is not running, so that the lines have an operating point.
+xhold_bph1 bph run hold_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_bph2 hold_p1 run hold_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_bph3 hold_p2 run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_bnh1 bnh run_b hold_n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_bnh2 hold_n1 run_b hold_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_bnh3 hold_n2 run_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The stage counts as idle once the bias diode carries under about 1% of its current, read by a
 * copy of the diode at ten times its width against a weak load.
