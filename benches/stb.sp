@@ -15,7 +15,7 @@ vdac dac agnd {vset / 8}
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sense sitbias_core
+xdut vdd 0 agnd vddl en rng ibias vin out sense ncs ncs sitbias_core
 cload out agnd 50p
 
 * Start the enable latch enabled and the range latch at the chosen range.

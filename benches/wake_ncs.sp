@@ -22,13 +22,13 @@ cload out agnd 50p
 
 * The latch, n2's gate and the output start where power-down holds them, so that only
 * ncs is out of place.
-.ic v(xdut.xcore.ncs)={vdd} v(xdut.xcore.pd)={vdd} v(xdut.xcore.pdb)=0 v(xdut.xcore.pd_lv)={vddl}
+.ic v(xdut.ncs)={vdd} v(xdut.xcore.pd)={vdd} v(xdut.xcore.pdb)=0 v(xdut.xcore.pd_lv)={vddl}
 .ic v(xdut.xcore.ng)=0 v(out)=0
 
 .control
-save v(out) v(xdut.xcore.ncs)
+save v(out) v(xdut.ncs)
 tran 10n 40u 0 20n
-meas tran ncs_at_en_v find v(xdut.xcore.ncs) at=2u
+meas tran ncs_at_en_v find v(xdut.ncs) at=2u
 meas tran out_before_en_v max v(out) from=0 to=2u
 meas tran peak_after_v max v(out) from=2u to=40u
 meas tran final_v avg v(out) from=35u to=40u

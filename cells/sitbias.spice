@@ -1,18 +1,18 @@
 * sitbias top level
 
 .subckt sitbias vdd vss agnd vddl en rng ibias vin out
-xcore vdd vss agnd vddl en rng ibias vin out out sitbias_core
+xcore vdd vss agnd vddl en rng ibias vin out out ncs ncs sitbias_core
 .ends sitbias
 
 * The core brings the divider's top out as its own port, so that the stability
-* testbench can break the loop there.
-.subckt sitbias_core vdd vss agnd vddl en rng ibias vin out sense
+* testbench can break the loop there, and the high stage's input for the same reason.
+.subckt sitbias_core vdd vss agnd vddl en rng ibias vin out sense ncs ncs_hi
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
 xlshift_rng vdd vss vddl rng pdr_lv pdr pdrb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond
-xhigh vdd vss ncs out bp bn pd pdr pd_lv pdr_lv isrc isnk ngh pgh sitbias_diamond_hi
+xhigh vdd vss ncs_hi out bp bn pd pdr pd_lv pdr_lv isrc isnk ngh pgh sitbias_diamond_hi
 xlimit vdd vss isrc isnk csg bp bn ng pg ngh pgh sitbias_limit
 xdivider sense fb agnd vss sitbias_divider
 
