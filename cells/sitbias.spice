@@ -12,7 +12,7 @@ xlshift_rng vdd vss vddl rng pdr_lv pdr pdrb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond
-xhigh vdd vss ncs_hi out bp bn pd pdr pd_lv pdr_lv isrc isnk ngh pgh sitbias_diamond_hi
+xhigh vdd vss ncs_hi out bp bn pd pdr pd_lv pdr_lv isrc isnk ngh pgh agnd sitbias_diamond_hi
 xlimit vdd vss isrc isnk csg bp bn ng pg ngh pgh sitbias_limit
 xdivider sense fb agnd vss sitbias_divider
 

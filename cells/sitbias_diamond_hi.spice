@@ -1,4 +1,4 @@
-.subckt sitbias_diamond_hi vdd vss in out bp bn pd pdr pd_lv pdr_lv isrc isnk ng pg
+.subckt sitbias_diamond_hi vdd vss in out bp bn pd pdr pd_lv pdr_lv isrc isnk ng pg agnd
 
 * RANGE LOGIC
 * on is high only with en and rng both high. The vddl-domain pulls hold it low while vdd ramps.
@@ -91,6 +91,16 @@ xp1_2 vss gate ng ng sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=140
 * N1 FOLLOWER AND ITS SINK
 xn1 vdd gate pg wn1 sky130_fd_pr__nfet_g5v0d10v5 w=287.5 l=1 ad=83.375 as=83.375 pd=575.58 ps=575.58 $ five first-stage n1, n2 / 16, in its own p-well
 xsink pg bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 25 bn units, the first stage's Vdsat
+
+* FOLLOWER INPUT DAMPING
+* Through the switch the followers see ncs, about 1.2 kOhm at 50 MHz through the Miller
+* capacitor and its nulling resistor. Against that source each follower's output is inductive,
+* and the stage rang near 50 MHz with a Q of 14 on its 14 pF and 67 pF gates. This capacitor
+* holds the followers' input down above the loop's bandwidth, and only while the switch is
+* closed. It returns to agnd, the CS stage's own reference, because to vss it would carry
+* ground bounce into ncs (27 dB instead of 37 dB at 1 MHz in the high range). With 3 pF the
+* gates kept only 60 deg and the supply step reached 19.6 mV at ss_hot.
+xcdamp gate agnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * N2 OUTPUT FOLLOWER
 * Ten times the first stage's n2, as eight devices of ten units; 11 mA sourced at ss_cold keeps
