@@ -4,6 +4,8 @@ sitbias model: closed loop at 2.25 V into 50 pF, and a DC ramp into the probe
 .include @ROOT@/cells/sitbias.spice
 .include @ROOT@/benches/fixture.spice
 
+.param rng = 0
+
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}

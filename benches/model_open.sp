@@ -4,6 +4,8 @@ sitbias model: loop broken at the divider's top, 2.25 V into 50 pF
 .include @ROOT@/cells/sitbias.spice
 .include @ROOT@/benches/fixture.spice
 
+.param rng = 0
+
 vdd vdd 0 dc {vdd} ac 0
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}

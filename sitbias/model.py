@@ -161,12 +161,13 @@ def device_densities(names, waves):
     return devices
 
 
-def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift.", "xlshift_rng.")):
+def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift.", "xlshift_rng.", "xhigh.")):
     """Model output noise density: the input-referred density times |G|^2.
 
     The kit gives a fully-on nfet_g5v0d10v5 negative (or undefined) thermal noise. Such a
     device is left out and returned with its signed integral, but only inside the blocks named
-    in may_drop, the level shifter's switches. Anywhere else it voids the run.
+    in may_drop: the level shifters' switches, and the high stage, which the model runs park
+    and cut from ncs while its range logic holds fully-on switches. Anywhere else it voids the run.
     """
     kept = np.zeros_like(np.asarray(frequency, dtype=float))
     dropped = {}
