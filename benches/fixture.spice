@@ -14,7 +14,8 @@ cpin pin vss 1p
 .ends bench_sink
 
 * Langmuir probe: I(V) = Ies exp((V - Vp)/Te) - Iis below Vp, Ies - Iis above,
-* drawn out of the node and scaled by the voltage on factor (0 to 1).
+* drawn out of the node and scaled by the voltage on factor (1 for the 1 mA probe,
+* 10 for the 10 mA probe, 0 to hold it off).
 .subckt bench_probe node vss factor
 vmeter node drawn 0
 bprobe drawn vss i = v(factor) * (v(drawn) < 3.0 ? 2m * exp((v(drawn) - 3.0) / 0.25) - 1m : 1m)

@@ -3,6 +3,7 @@ sitbias inl: DC ramp into the probe model, -1 to +1 mA
 .include fixture.spice
 
 .param rng = 0
+.param factor = 1                   $ probe model's scale, 10 in the 10 mA range
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -20,7 +21,7 @@ cload out agnd 50p
 * Start the enable latch enabled and the range latch at the chosen range.
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
 + v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
-vprobe_on factor 0 1
+vprobe_on factor 0 {factor}
 xprobe out agnd factor bench_probe
 
 .control
