@@ -3,6 +3,8 @@ sitbias func: power-up, idle current at 2.25 V, then a ramp into the probe
 .include fixture.spice
 
 .param rng = 0
+.param factor = 1                   $ probe model's scale, 10 in the 10 mA range
+.csparam rng = {rng}
 
 * SEQUENCE
 * vddl at 1 us, vdd ramps 0 to 10 us, en at 20 us, idle window 60 to 80 us,
@@ -22,10 +24,15 @@ cload out agnd 50p
 
 * The probe model is held at zero until 80 us so that the idle current is
 * not mixed with the probe's.
-vfactor factor 0 pwl(0 0 80u 0 81u 1)
+vfactor factor 0 pwl(0 0 80u 0 81u {factor})
 xprobe out agnd factor bench_probe
 
 .control
+* The high stage can ring near 50 MHz, which trapezoidal steps hide or invent.
+if rng > 0.5
+  option method=gear
+end
+
 save v(out) v(dac) i(vdd) i(v.xprobe.vmeter)
 tran 20n 210u 0 50n
 let supply_ma = -1000 * i(vdd)
