@@ -4,6 +4,7 @@ sitbias stb: loop gain by Tian's method at the divider's top
 
 .param vset = 2.25
 .param rng = 0
+.param load = 0
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -17,6 +18,12 @@ xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
 xdut vdd 0 agnd vddl en rng ibias vin out sense sitbias_core
 cload out agnd 50p
+
+* LOAD
+* load 1 draws the 10 mA probe model's current at vset as an ideal DC source, so the
+* probe's own conductance stays out of the loop.
+.param idraw = {load * 10 * (vset < 3.0 ? 2m * exp((vset - 3.0) / 0.25) - 1m : 1m)}
+iload out agnd {idraw}
 
 * Start the enable latch enabled and the range latch at the chosen range.
 .nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
