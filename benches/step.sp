@@ -6,6 +6,7 @@ sitbias step: 200 mV, 1 MHz square wave on the supply, output at 2.25 V
 .param vlow = {min(max(vdd - 0.1, 4.5), 5.3)}
 .param rng = 0
 .param vhigh = {vlow + 0.2}
+.csparam rng = {rng}
 
 vdd vdd 0 pulse({vlow} {vhigh} 2u 10n 10n 490n 1u)
 vddl vddl 0 {vddl}
@@ -26,7 +27,14 @@ cload out agnd 50p
 
 .control
 save v(out) v(vdd)
-tran 2n 7u 0 2n
+
+* The high stage can ring near 50 MHz, which trapezoidal steps of 2 ns hide or invent.
+if rng > 0.5
+  tran 0.25n 7u 0 0.25n
+else
+  tran 2n 7u 0 2n
+end
+
 meas tran settled avg v(out) from=1.5u to=2u
 meas tran high max v(out) from=2u to=7u
 meas tran low min v(out) from=2u to=7u
