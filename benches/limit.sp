@@ -1,8 +1,10 @@
-sitbias limit: output held with 1.5 mA drawn and pushed at 1.5, 2.25 and 3.0 V
+sitbias limit: output held with the test current drawn and pushed at 1.5, 2.25 and 3.0 V
 .include ../cells/sitbias.spice
 .include fixture.spice
 
 .param rng = 0
+.param itest = 1.5m                  $ 15m in the 10 mA range
+.csparam itest = {itest}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -22,11 +24,12 @@ iload out agnd 0
 .nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
 + v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
 
-* The load steps -1.5, 0 and +1.5 mA inside each output level, so points 3k to
+* The load steps -itest, 0 and +itest inside each output level, so points 3k to
 * 3k + 2 share a level and the middle one is unloaded.
 .control
 save v(out)
-dc iload -1.5m 1.5m 1.5m vdac 0.1875 0.375 0.09375
+let pushed = -itest
+dc iload $&pushed $&itest $&itest vdac 0.1875 0.375 0.09375
 let worst = 0
 let k = 0
 while k < 3
@@ -40,17 +43,22 @@ let limit_onset_mv = 1000 * worst
 echo "limit_onset_mv = $&limit_onset_mv"
 
 * ONSET CURRENT
-* Load stepped from -5 to +5 mA at 2.25 V. The onset is the smallest load, each way, that moves
-* out by more than 1 mV, taken without meas so that a limit that never acts reads 5 mA.
-dc iload -5m 5m 0.05m
-let load_ma = 1000 * (-5m + 0.05m * vector(length(v(out))))
+* Load stepped in 200 steps over 10/3 of itest each way (5 mA in the 1 mA range) at 2.25 V. The
+* onset is the smallest load, each way, that moves out by more than 1 mV, taken without meas so
+* that a limit that never acts reads the end of the sweep.
+let reach = itest / 0.3
+let pitch = reach / 100
+let start = -reach
+dc iload $&start $&reach $&pitch
+let reach_ma = 1000 * itest / 0.3
+let load_ma = reach_ma * (vector(length(v(out))) / 100 - 1)
 let shift = v(out) - v(out)[100]
 let drawn_out = (shift lt -1m) * (load_ma gt 0)
 let pushed_out = (shift gt 1m) * (load_ma lt 0)
-let onset_drawn_ma = vecmin(load_ma + 10 * (1 - drawn_out))
-let onset_pushed_ma = vecmin(-load_ma + 10 * (1 - pushed_out))
-let onset_drawn_ma = min(onset_drawn_ma, 5)
-let onset_pushed_ma = min(onset_pushed_ma, 5)
+let onset_drawn_ma = vecmin(load_ma + 2 * reach_ma * (1 - drawn_out))
+let onset_pushed_ma = vecmin(-load_ma + 2 * reach_ma * (1 - pushed_out))
+let onset_drawn_ma = min(onset_drawn_ma, reach_ma)
+let onset_pushed_ma = min(onset_pushed_ma, reach_ma)
 echo "onset_drawn_ma = $&onset_drawn_ma"
 echo "onset_pushed_ma = $&onset_pushed_ma"
 .endc
