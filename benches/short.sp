@@ -3,6 +3,9 @@ sitbias short: out shorted through 10 Ohm to vss, then to vdd, for 100 us each, 
 .include fixture.spice
 
 .param rng = 0
+.param ilimit = 5m                  $ the range's short-circuit bound, 40m in the 10 mA range
+.csparam rng = {rng}
+.csparam ilimit = {ilimit}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -32,6 +35,13 @@ bshort_vdd vdd out i = v(close_vdd) * (v(vdd) - v(out)) / 10
 .control
 option method=gear
 save v(out) v(close_vss) v(close_vdd) v(vdd)
+
+* The p-well ties of the high stage are read by device name, which only its schematic keeps.
+if rng > 0.5
+  save @m.xdut.xcore.xhigh.xtie_n2.msky130_fd_pr__nfet_g5v0d10v5[id]
+  save @m.xdut.xcore.xhigh.xtie_n1.msky130_fd_pr__nfet_g5v0d10v5[id]
+end
+
 tran 1n 320u 0 20n
 let source_ma = 100 * v(close_vss) * v(out)
 let sink_ma = 100 * v(close_vdd) * (v(vdd) - v(out))
@@ -67,9 +77,9 @@ let reversal_sink = (travel_sink - abs(sink_270u - sink_171u)) / 2
 let short_ringing_ma = max(reversal_source, reversal_sink)
 echo "short_ringing_ma = $&short_ringing_ma"
 
-* time above 5 mA after each short closes, while the gates are moved
-let source_over = source_ma gt 5
-let sink_over = sink_ma gt 5
+* time above ilimit after each short closes, while the gates are moved
+let source_over = source_ma gt 1000 * ilimit
+let sink_over = sink_ma gt 1000 * ilimit
 meas tran source_over_s integ source_over from=20u to=120u
 meas tran sink_over_s integ sink_over from=170u to=270u
 let source_over_ns = 1e9 * source_over_s
@@ -93,5 +103,20 @@ meas tran late_vss_mv max settle_err from=130u to=170u
 meas tran late_vdd_mv max settle_err from=280u to=320u
 let recovery_mv = 1000 * max(late_vss_mv, late_vdd_mv)
 echo "recovery_error_mv = $&recovery_mv"
+
+* P-WELL TIES
+* Drain current of each tie from out (or pg) into its well, largest each way over the run
+if rng > 0.5
+  let tie_n2 = 1000 * @m.xdut.xcore.xhigh.xtie_n2.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let tie_n1 = 1000 * @m.xdut.xcore.xhigh.xtie_n1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let tie_n2_max_ma = vecmax(tie_n2)
+  let tie_n2_min_ma = vecmin(tie_n2)
+  let tie_n1_max_ma = vecmax(tie_n1)
+  let tie_n1_min_ma = vecmin(tie_n1)
+  echo "tie_n2_max_ma = $&tie_n2_max_ma"
+  echo "tie_n2_min_ma = $&tie_n2_min_ma"
+  echo "tie_n1_max_ma = $&tie_n1_max_ma"
+  echo "tie_n1_min_ma = $&tie_n1_min_ma"
+end
 .endc
 .end
