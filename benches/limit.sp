@@ -4,7 +4,9 @@ sitbias limit: output held with the test current drawn and pushed at 1.5, 2.25 a
 
 .param rng = 0
 .param itest = 1.5m                  $ 15m in the 10 mA range
+.param reach = 5m                    $ end of the onset sweep, each way
 .csparam itest = {itest}
+.csparam reach = {reach}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -28,8 +30,8 @@ iload out agnd 0
 * 3k + 2 share a level and the middle one is unloaded.
 .control
 save v(out)
-let pushed = -itest
-dc iload $&pushed $&itest $&itest vdac 0.1875 0.375 0.09375
+let low = -itest
+dc iload $&low $&itest $&itest vdac 0.1875 0.375 0.09375
 let worst = 0
 let k = 0
 while k < 3
@@ -43,14 +45,14 @@ let limit_onset_mv = 1000 * worst
 echo "limit_onset_mv = $&limit_onset_mv"
 
 * ONSET CURRENT
-* Load stepped in 200 steps over 10/3 of itest each way (5 mA in the 1 mA range) at 2.25 V. The
-* onset is the smallest load, each way, that moves out by more than 1 mV, taken without meas so
-* that a limit that never acts reads the end of the sweep.
-let reach = itest / 0.3
-let pitch = reach / 100
+* Load stepped in 200 steps from -reach to +reach at 2.25 V. The onset is the smallest load, each
+* way, that moves out by more than 1 mV, taken without meas so that a limit that never acts reads
+* the end of the sweep. In the 10 mA range reach must stay below the short-circuit current, or
+* the source drives out beyond a rail and the sweep fails to converge.
 let start = -reach
+let pitch = reach / 100
 dc iload $&start $&reach $&pitch
-let reach_ma = 1000 * itest / 0.3
+let reach_ma = 1000 * reach
 let load_ma = reach_ma * (vector(length(v(out))) / 100 - 1)
 let shift = v(out) - v(out)[100]
 let drawn_out = (shift lt -1m) * (load_ma gt 0)
