@@ -4,7 +4,7 @@ sitbias range: rng raised and lowered with the output at 2.25 V into the 1 mA pr
 
 * SEQUENCE
 * Enabled in the low range from the start, rng rises at 20 us and falls at 70 us, each edge in
-* 10 ns. The high stage's ramp takes about 5 us, so each range holds for 50 us.
+* 10 ns. The high stage's ramps take about 5 us, so each range holds for 50 us.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_drive 0 {vddl}
@@ -27,7 +27,7 @@ xprobe out agnd factor bench_probe
 .control
 * The high stage can ring near 50 MHz, which trapezoidal steps hide or invent.
 option method=gear
-save v(out) v(xdut.xcore.xhigh.ramp)
+save v(out)
 tran 1n 120u 0 5n
 
 * MOVE AND SETTLING
@@ -52,11 +52,9 @@ echo "range_rise_settle_mv = $&range_rise_settle_mv"
 echo "range_fall_settle_mv = $&range_fall_settle_mv"
 echo "range_settle_mv = $&range_settle_mv"
 
-* high range's level against the low range's, and the ramp's end points
+* high range's level against the low range's
 meas tran high_v avg v(out) from=65u to=70u
 let range_level_step_mv = 1000 * (high_v - level_v)
 echo "range_level_step_mv = $&range_level_step_mv"
-meas tran ramp_high_v find v(xdut.xcore.xhigh.ramp) at=30u
-meas tran ramp_low_v find v(xdut.xcore.xhigh.ramp) at=80u
 .endc
 .end
