@@ -48,6 +48,17 @@ matching, wells and wiring set the gain, the idle current, the limit's ratio and
 row is simulated with both blocks extracted. The OTA, bias block, level shifter and sitbias_limit are
 schematic.
 
+A second range serves larger probes, which collect about ten times the current. With rng high,
+sitbias_diamond_hi, a second diamond driven from ncs in parallel with the first, adds an output pair ten times
+as wide, sized for 11 mA at ss_cold. Both stages' followers run at one current density, so the 1 mA stage
+carries about a tenth of the load and stays under its own limit. The high stage's sense devices, at 1/2000 of
+its pair, share the limit's lines with the first stage's. rng reaches 5 V through a second sitbias_lshift,
+which comes up low without vddl. While the stage is off (en or rng low) its p-wells sit at vss, its gates are
+parked and its follower gates are cut from ncs. It turns on and off over about 5 us, timed by two ramps: the
+p-wells rise to out through source-follower ties and are then held there within tens of ohms, and only then
+do the followers' currents rise, a tenth first so that both gates reach their levels, then the rest. Turning
+off runs the other way. The high stage is schematic, with estimated junctions and wire loads.
+
 A Python model of the loop (sitbias/model.py) takes its parameters from block runs at each corner and agrees
 with the transistors' closed-loop bandwidth within 0.7%. It runs full 10 ms sweeps into the probe model and
 reports how supply ripple, ramp nonlinearity and noise move the fitted electron temperature. doc/datasheet.md
@@ -62,6 +73,7 @@ is the product's datasheet.
 | agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end and the OTA's pocket; carries a constant 134 to 140 uA at 2.25 V and none of the probe's current |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
+| rng | input | 0 or vddl | high selects the 10 mA range; static during a sweep, changed between sweeps; low when vddl is absent |
 | ibias | bias | 10 uA drawn out of the pin | by the chip's sink, which returns to vss, not agnd; the pin sits at 1.63 to 2.36 V with 10 uA over the corners and crossings, so the sink must work down to 1.6 V; 0 V in power-down |
 | vin | input | 187.5 to 375 mV | DAC ramp |
 | out | output | 1.5 to 3.0 V, -1 to +1 mA | probe electrode and 50 pF; returned to vss through the 160 kOhm divider in power-down |

@@ -245,3 +245,69 @@ held no ringing. The gate pulls held the sink current at 3.22 mA for the first m
 slower path through the CS gate took over and moved it in one step to 3.01 mA. The row now takes half the
 current's travel over the same window less its net change, which is zero for settling in one direction and
 grows with every reversal. It reads 0.017 mA at that crossing.
+
+## High stage: the parked follower gates dumped their charge on ncs
+
+In the first cut of sitbias_diamond_hi the follower gates were parked at vss behind a transmission gate that
+closed at once. Raising rng at 2.25 V with the 1 mA probe model moved out by +186 and -842 mV (range
+testbench draft, tt, schematic, signoff sim of 2026-12-23), because about 5 pF at 0 V was joined to ncs and
+pulled it down by over a volt. The gates are now parked at out, next to ncs's level, and the switch is one
+NMOS device on the well ramp, which closes over about half a microsecond. A transmission gate still switched
+from the digital park signal left a +64 mV spike 20 ns wide, from the 0.17 V between out and ncs.
+
+## High stage: the gates arrived at their levels one after the other
+
+With the followers' current ramped from zero over about 1 us, both gates only reached their levels once the
+followers ran at about 70% of their current, one of them about 0.2 us before the other, and the pair turned
+on within 0.2 us. Raising rng moved out by -54 to -70 mV (same testbench, tt, schematic). Three changes
+brought the move within the 50 mV of range_change. The bias current now comes in two parts, a tenth through a
+short device about one threshold up the current ramp and the rest through a device lifted by two diodes, so
+the gates travel while the followers run at a tenth. The source follower carries half the sink's current
+(120 and 250 uA), because n2's gate needs about half the charge of p2's. And the NMOS bias line takes four
+times the diode current, because at a tenth of the current it lagged the PMOS line by about 0.3 us. Out then
+moves by -30 to -40 mV on rng rising and by at most 13 mV on rng falling, settled to microvolts 10 us after
+each edge (range testbench draft, four corners, schematic).
+
+## High stage: two operating points
+
+Weak holds on the high stage's bias lines, gated from park, made a loop through the current detector that
+reads the same line. The operating point of the ground testbench then failed at ss_cold and became a
+transient one with the supply current at 0.33 to 1.07 mA, and ground_shift read 503 uV instead of 4.3 uV (signoff
+sim of 2026-12-23, extracted core). The holds are now three long devices in series gated from run, which no
+longer depends on the lines, and the ground testbench converges at every point.
+
+## High stage: the p-wells followed a vdd ramp
+
+With vddl and rng up before vdd and en low, n2's p-well rose to 0.33 V during the vdd ramp, above out, so its
+junction lifted out to 92 mV at ss_hot and 5.5 V against 100 mV (startup draft, extracted core). The pulls
+from pd_lv on both wells were 0.5 um by 8 um, too weak at a 1.62 V gate. They are now 1 by 2 um, about 12 uA,
+with n2's gate also pulled to vss from pd, and out stays within 31 mV. The pulls from the 5 V side were made
+longer (0.42 by 20 um, about 18 uA) so that the wells still take about 1 us to fall when the stage turns off.
+
+## High stage: the local loop rang at about 55 MHz
+
+The high followers, ncs and the 14 pF and 67 pF gates form a loop that the Tian probe at the divider's top
+does not open. The first cut read 86 deg there, yet the local testbench found a pole pair with Q of 14 near
+55 MHz at n2's gate, a supply step of 24.7 mV at tt, and an oscillation without decay at ss_cold (127 mV
+step, extracted core). Gate resistors from 500 Ohm to 3 kOhm damped it but raised the step to 30 to 42 mV,
+because the supply reaches n2's gate through its drain-gate capacitance. R-C snubbers from the follower
+input or n2's gate to out, separate gate resistors on p1 and n1, and follower currents of 150 and 500 uA
+left Q between 2 and 30 or the step above 20 mV. 5 pF from the followers' input to agnd, behind the range
+switch, gives 68.5 to 70 deg at every break and a step of 12.6 to 16.9 mV. The same capacitor to vss gave the
+same margins but took ground rejection at 1 MHz in the high range from 37.0 to 27.1 dB (local testbench,
+signoff sim of 2026-12-23).
+
+## Ground rejection at 1 MHz with the parked high stage
+
+The guard row ground_rejection_1meg_low asks for 35 dB at rng low. With the high stage parked it reads 33.8 dB
+at ss_cold against 35.9 dB with the stage taken out of the netlist (ground testbench, extracted core, signoff
+sim of 2026-12-23). Three changes were tried:
+- The follower gates are cut from ncs and parked behind the switch (finding A1). Removing the switch
+  altogether moved the figure by 0.03 dB, so ncs is no longer the path.
+- n2's gate parked at vss instead of out: 33.85 dB.
+- p2's well bottom and sidewall estimates at out taken away, as a diagnostic only: 34.5 dB.
+The rest comes from the parked p2 itself, whose drain junction and drain-gate overlap put several picofarads
+from out to vss, so that the chip's ground bounce drives a current into out that the loop's output impedance
+at 1 MHz turns into a voltage. Switching p2's well and gate to vdd while parked would move that capacitance to
+vdd, where a vdd ramp would lift out through the 160 kOhm divider. The row stays open in signoff/pending with
+its best figure.
