@@ -3,7 +3,6 @@ sitbias ground: probe current through 1 Ohm of power ground, rejection of vss, a
 .include fixture.spice
 
 .param rng = 0
-.csparam rng = {rng}
 
 * GROUNDS
 * The bench's node 0 is the DAC's ground. The power ground reaches the vss pin through 1 Ohm and
@@ -36,50 +35,38 @@ iprobe out 0 0                      $ probe current, drawn from out into the DAC
 .control
 save v(out) v(vss) i(vagnd)
 
-* The deck's own range is taken first. From the low range it then switches to the high one and
-* prints the same figures with _hi before the unit.
-set tag = ""
-let passes = 2 - rng
-let pass = 0
-while pass < passes
-  * AGND CURRENT
-  op
-  let agnd_ua = 1e6 * i(vagnd)
-  echo "agnd_current{$tag}_ua = $&agnd_ua"
+* AGND CURRENT
+op
+let agnd_ua = 1e6 * i(vagnd)
+echo "agnd_current_ua = $&agnd_ua"
 
-  * PROBE CURRENT
-  * Only the probe's return and the supply current cross rpin, so any shift beyond the loop's
-  * own output resistance is ground drop that reached the feedback.
-  * Taken from the vectors, because meas keeps only seven digits of a 2.25 V output.
-  dc iprobe -1m 1m 0.1m
-  let shift_uv = 1e6 * (vecmax(v(out)) - vecmin(v(out)))
-  let vss_move_uv = 1e6 * (vecmax(v(vss)) - vecmin(v(vss)))
-  echo "ground_shift{$tag}_uv = $&shift_uv"
-  echo "vss_move{$tag}_uv = $&vss_move_uv"
+* PROBE CURRENT
+* Only the probe's return and the supply current cross rpin, so any shift beyond the loop's
+* own output resistance is ground drop that reached the feedback.
+* Taken from the vectors, because meas keeps only seven digits of a 2.25 V output.
+dc iprobe -1m 1m 0.1m
+let shift_uv = 1e6 * (vecmax(v(out)) - vecmin(v(out)))
+let vss_move_uv = 1e6 * (vecmax(v(vss)) - vecmin(v(vss)))
+echo "ground_shift_uv = $&shift_uv"
+echo "vss_move_uv = $&vss_move_uv"
 
-  * GROUND REJECTION
-  ac dec 20 1k 10meg
-  let rejection = -db(v(out))
-  meas ac gnd_rejection_10k{$tag}_db find rejection at=10k
-  meas ac gnd_rejection_1meg{$tag}_db find rejection at=1meg
-  meas ac gnd_rejection_worst{$tag}_db min rejection
+* GROUND REJECTION
+ac dec 20 1k 10meg
+let rejection = -db(v(out))
+meas ac gnd_rejection_10k_db find rejection at=10k
+meas ac gnd_rejection_1meg_db find rejection at=1meg
+meas ac gnd_rejection_worst_db min rejection
 
-  * AGND LINE
-  * Output offset and gain error for each Ohm of line between the agnd pin and the DAC's ground,
-  * from the ends of the input range with the line at 1 mOhm and at 1.001 Ohm, in one sweep.
-  dc vdac 0.1875 0.375 0.1875 rline 1m 1.001 1
-  let out_line = v(out)
-  let gain_short = (out_line[1] - out_line[0]) / 0.1875
-  let gain_line = (out_line[3] - out_line[2]) / 0.1875
-  let agnd_offset_mv_per_ohm = 1e3 * (out_line[2] + out_line[3] - out_line[0] - out_line[1]) / 2
-  let agnd_gain_err_pct_per_ohm = 100 * (gain_line / gain_short - 1)
-  echo "agnd_offset{$tag}_mv_per_ohm = $&agnd_offset_mv_per_ohm"
-  echo "agnd_gain_err{$tag}_pct_per_ohm = $&agnd_gain_err_pct_per_ohm"
-
-  alterparam rng = 1
-  reset
-  set tag = "_hi"
-  let pass = pass + 1
-end
+* AGND LINE
+* Output offset and gain error for each Ohm of line between the agnd pin and the DAC's ground,
+* from the ends of the input range with the line at 1 mOhm and at 1.001 Ohm, in one sweep.
+dc vdac 0.1875 0.375 0.1875 rline 1m 1.001 1
+let out_line = v(out)
+let gain_short = (out_line[1] - out_line[0]) / 0.1875
+let gain_line = (out_line[3] - out_line[2]) / 0.1875
+let agnd_offset_mv_per_ohm = 1e3 * (out_line[2] + out_line[3] - out_line[0] - out_line[1]) / 2
+let agnd_gain_err_pct_per_ohm = 100 * (gain_line / gain_short - 1)
+echo "agnd_offset_mv_per_ohm = $&agnd_offset_mv_per_ohm"
+echo "agnd_gain_err_pct_per_ohm = $&agnd_gain_err_pct_per_ohm"
 .endc
 .end

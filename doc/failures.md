@@ -311,3 +311,12 @@ from out to vss, so that the chip's ground bounce drives a current into out that
 at 1 MHz turns into a voltage. Switching p2's well and gate to vdd while parked would move that capacitance to
 vdd, where a vdd ramp would lift out through the 160 kOhm divider. The row stays open in signoff/pending with
 its best figure.
+
+## Ground testbench: the high range's pass voided the 1 mA range's rows
+
+The ground testbench first printed the high range's figures from a second pass in the same deck (alterparam
+rng, then reset). At ss_cold that pass kept the 1 mA range's start-up hints for the range latch, its operating
+point failed, and the ngspice error voided the whole run, so ground_shift, both rejections and agnd_current
+had no value at that corner (signoff run of 2026-12-23 on 6ed3ebc). Every corner also ran the deck twice. The
+deck now takes one range, and the high range's 1 MHz rejection is printed by its own stretch row,
+ground_rejection_1meg_hi, whose run starts the latch at rng high.
