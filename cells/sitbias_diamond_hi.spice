@@ -12,8 +12,8 @@ xoff_p off on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 xoff_n off on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RAMPS
-* Two ramps, each charged and discharged by about 1.4 uA from the bias lines, time a range
-* change. Turning on, the well ramp lifts the p-wells to out first, and the current ramp then
+* Two ramps, charged and discharged from the bias lines, about 1.4 uA for the well ramp and
+* 2.8 uA for the current ramp, time a range change. Turning on, the well ramp lifts the p-wells to out first, and the current ramp then
 * raises the followers' current. Turning off, the current ramp falls first and the wells follow
 * once the stage is parked. In power-down the bias lines are off, so pd and pd_lv pull both
 * ramps down at once.
