@@ -295,7 +295,7 @@ input or n2's gate to out, separate gate resistors on p1 and n1, and follower cu
 left Q between 2 and 30 or the step above 20 mV. 5 pF from the followers' input to agnd, behind the range
 switch, gives 68.5 to 70 deg at every break and a step of 12.6 to 16.9 mV. The same capacitor to vss gave the
 same margins but took ground rejection at 1 MHz in the high range from 37.0 to 27.1 dB (local testbench,
-signoff sim of 2026-12-23).
+signoff sim of 2026-12-23, diamond and divider extracted, high stage schematic).
 
 ## Ground rejection at 1 MHz with the parked high stage
 
