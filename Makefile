@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 BENCH ?= dc
 CORNER ?= tt
 
@@ -39,7 +39,12 @@ sim: tables layout
 	signoff sim signoff/sitbias.toml $(BENCH) --corner $(CORNER)
 
 signoff: tables layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@rm -f build/signoff-times.txt
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "$$config $$(( $$(date +%s) - start ))" >> build/signoff-times.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 sitbias func: power-up, idle current at 2.25 V, then a ramp into the probe
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -19,7 +19,7 @@ vdac dac agnd pwl(0 0 1u 0.28125 80u 0.28125 81u 0.1875 100u 0.1875 200u 0.375 2
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 
 * The probe model is held at zero until 80 us so that the idle current is

@@ -1,5 +1,5 @@
 sitbias ground: probe current through 1 Ohm of power ground, rejection of vss, and the agnd line
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -24,13 +24,12 @@ xsink ibias vss bench_sink
 
 vdac dac 0 0.28125
 rdac dac vin 2k
-xdut vdd vss agnd vddl en rng ibias vin out sitbias
+xdut vdd vss agnd vddl en rng ibias vin out out ncs ncs dut
 cload out 0 50p
 iprobe out 0 0                      $ probe current, drawn from out into the DAC's ground
 
-* Start the enable latch enabled and the range latch at the chosen range.
-.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
-+ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 .control
 save v(out) v(vss) i(vagnd)

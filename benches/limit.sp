@@ -1,5 +1,5 @@
 sitbias limit: output held with the test current drawn and pushed at 1.5, 2.25 and 3.0 V
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -18,13 +18,12 @@ vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 iload out agnd 0
 
-* Start the enable latch enabled and the range latch at the chosen range.
-.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
-+ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 * The load steps -itest, 0 and +itest inside each output level, so points 3k to
 * 3k + 2 share a level and the middle one is unloaded.
@@ -45,16 +44,16 @@ let limit_onset_mv = 1000 * worst
 echo "limit_onset_mv = $&limit_onset_mv"
 
 * ONSET CURRENT
-* Load stepped in 200 steps from -reach to +reach at 2.25 V. The onset is the smallest load, each
+* Load stepped in 100 steps from -reach to +reach at 2.25 V, 100 uA each in the 1 mA range. The onset is the smallest load, each
 * way, that moves out by more than 1 mV, taken without meas so that a limit that never acts reads
 * the end of the sweep. In the 10 mA range reach must stay below the short-circuit current, or
 * the source drives out beyond a rail and the sweep fails to converge.
 let start = -reach
-let pitch = reach / 100
+let pitch = reach / 50
 dc iload $&start $&reach $&pitch
 let reach_ma = 1000 * reach
-let load_ma = reach_ma * (vector(length(v(out))) / 100 - 1)
-let shift = v(out) - v(out)[100]
+let load_ma = reach_ma * (vector(length(v(out))) / 50 - 1)
+let shift = v(out) - v(out)[50]
 let drawn_out = (shift lt -1m) * (load_ma gt 0)
 let pushed_out = (shift gt 1m) * (load_ma lt 0)
 let onset_drawn_ma = vecmin(load_ma + 2 * reach_ma * (1 - drawn_out))

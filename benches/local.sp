@@ -1,5 +1,5 @@
 sitbias local: the high stage's own loop, broken at its input and gates, and its ringing after supply edges
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param vset = 2.25
@@ -19,12 +19,11 @@ vdac dac agnd {vset / 8}
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs_hi sitbias_core
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs_hi dut
 cload out agnd 50p
 
-* Start the enable latch enabled and the range latch at the chosen range.
-.nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
-+ v(xdut.pdr)={vdd * (1 - rng)} v(xdut.pdrb)={vdd * rng} v(xdut.pdr_lv)={vddl * (1 - rng)}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 * INPUT BREAK
 * Tian's probe between ncs and the high stage's input, as stb.sp places it at the divider's top.
@@ -40,13 +39,13 @@ iinj agnd ncs dc 0 ac 0
 * frequency), read as the phase margin of the second-order loop with that Q. Every loop
 * through the node shapes that impedance, so the reading needs no cut. The same reading at
 * ncs is printed beside the input break's margin.
-ingh 0 xdut.ngh dc 0 ac 0
-ipgh 0 xdut.pgh dc 0 ac 0
+ingh 0 xdut.xloop.ngh dc 0 ac 0
+ipgh 0 xdut.xloop.pgh dc 0 ac 0
 
 .options method=gear
 
 .control
-save v(ncs) v(ncs_hi) i(vinj) v(xdut.ngh) v(xdut.pgh) v(out)
+save v(ncs) v(ncs_hi) i(vinj) v(xdut.xloop.ngh) v(xdut.xloop.pgh) v(out)
 
 * INPUT BREAK
 alter vinj acmag = 1
@@ -63,12 +62,12 @@ alter iinj acmag = 0
 * GATES
 alter ingh acmag = 1
 ac dec 100 1 2g
-let z_ngh = v(xdut.ngh)
+let z_ngh = v(xdut.xloop.ngh)
 alter ingh acmag = 0
 
 alter ipgh acmag = 1
 ac dec 100 1 2g
-let z_pgh = v(xdut.pgh)
+let z_pgh = v(xdut.xloop.pgh)
 alter ipgh acmag = 0
 
 * MARGINS
@@ -159,10 +158,10 @@ wrdata loop.txt loop z_ncs z_ngh z_pgh
 * Each node less its 50 ns moving average leaves the ringing. Its duration is taken from the
 * end of each edge to the last excursion beyond 0.5 mV, and its size from 100 ns after.
 tran 0.1n 5u 0 0.25n
-linearize v(out) v(xdut.ngh) v(xdut.pgh)
+linearize v(out) v(xdut.xloop.ngh) v(xdut.xloop.pgh)
 let w_out = v(out)
-let w_ngh = v(xdut.ngh)
-let w_pgh = v(xdut.pgh)
+let w_ngh = v(xdut.xloop.ngh)
+let w_pgh = v(xdut.xloop.pgh)
 let n = length(time)
 let width = 500
 let half = 250

@@ -1,7 +1,7 @@
 sitbias model: closed loop at 2.25 V into 50 pF, and a DC ramp into the probe
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/sitbias.spice
+.include @LOOP@
 .include @ROOT@/benches/fixture.spice
 
 .param rng = 0
@@ -16,13 +16,12 @@ vdac dac agnd dc 0.28125 ac 1
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 vprobe_on factor 0 0
 xprobe out agnd factor bench_probe
 
-.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
-+ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 .control
 op

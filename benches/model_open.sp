@@ -1,7 +1,7 @@
 sitbias model: loop broken at the divider's top, 2.25 V into 50 pF
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/sitbias.spice
+.include @LOOP@
 .include @ROOT@/benches/fixture.spice
 
 .param rng = 0
@@ -16,7 +16,7 @@ vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sense ncs ncs sitbias_core
+xdut vdd 0 agnd vddl en rng ibias vin out sense ncs ncs dut
 cload out agnd 50p
 
 * The loop is closed at DC through lbreak and open above about 1 mHz, so sense
@@ -26,15 +26,14 @@ cbreak sense drive 1
 vdrive drive 0 dc 0 ac 0
 itest agnd out dc 0 ac 0
 
-.nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
-+ v(xdut.pdr)={vdd * (1 - rng)} v(xdut.pdrb)={vdd * rng} v(xdut.pdr_lv)={vddl * (1 - rng)}
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 .control
-save v(out) v(sense) v(vdd) v(xdut.fb)
+save v(out) v(sense) v(vdd) v(xdut.xloop.xcore.fb)
 op
-print v(out) v(xdut.fb)
+print v(out) v(xdut.xloop.xcore.fb)
 echo "out_op_v = $&v(out)"
-echo "fb_op_v = $&v(xdut.fb)"
+echo "fb_op_v = $&v(xdut.xloop.xcore.fb)"
 
 * LOOP GAIN
 alter vdrive acmag = 1

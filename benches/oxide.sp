@@ -1,5 +1,5 @@
 sitbias oxide: gate-oxide voltages in power-down, supply at its top with the ripple's peak on it
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param ripple = 0.2
@@ -15,7 +15,7 @@ xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
 vdac dac agnd 0.28125
 rdac dac vin 2k
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 
 .control

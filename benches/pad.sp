@@ -1,5 +1,5 @@
 sitbias pad: out forced to -0.7 V and to vdd + 0.7 V through 10 Ohm, enabled and in power-down
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -19,19 +19,20 @@ rdac dac vin 2k
 xsink sink 0 bench_sink
 vmeter_ibias sink ibias 0
 vmeter_out pad out 0
-xdut vdd vss agnd vddl en rng ibias vin out sitbias
+xdut vdd vss agnd vddl en rng ibias vin out out ncs ncs dut
 cload pad 0 50p
 
 * FORCING
-* select 0 puts 10 Ohm to -0.7 V on the pad and select 1 to vdd + 0.7 V. The sweep's
-* steps between them only carry the solution from one end to the other.
+* select 0 puts 10 Ohm to -0.7 V on the pad and select 1 to vdd + 0.7 V. The sweep's 50
+* steps between them, about 0.12 V of forcing each, set the resolution of the limit range
+* below. In the kit's HSPICE compatibility mode ngspice solves each DC point from its start, so
+* every step costs an operating point.
 vselect select 0 0
 btarget target 0 v = -0.7 + v(select) * (v(vdd) + 1.4)
 rforce target pad 10
 
-* Start the enable latch enabled and the range latch at the chosen range.
-.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
-+ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 * These are DC points, not windows of a transient. In power-down with out above vdd the pulls
 * at pg turn off, and pg falls by junction leakage alone until they conduct again a threshold
@@ -40,7 +41,7 @@ rforce target pad 10
 set low_voltage = 0
 set enabled = 1
 foreach state en pd
-  dc vselect 0 1 0.01
+  dc vselect 0 1 0.02
 
   * PIN CURRENTS
   * Positive into the chip's pin. A source counts positive from its first node through

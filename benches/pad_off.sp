@@ -1,5 +1,5 @@
 sitbias pad_off: chip unpowered with its supplies held at 0 V, probe model on out
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -15,7 +15,7 @@ rrng rng_drive rng 1k
 vdac dac 0 0
 rdac dac vin 2k
 vmeter_out pad out 0
-xdut vdd vss agnd vddl en rng ibias vin out sitbias
+xdut vdd vss agnd vddl en rng ibias vin out out ncs ncs dut
 cload pad 0 50p
 
 * The chip's ibias sink loses its supply with vdd, so the bench sink stays on the pin with its

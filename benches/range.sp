@@ -1,5 +1,5 @@
 sitbias range: rng raised and lowered with the output at 2.25 V into the 1 mA probe model
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 * SEQUENCE
@@ -15,14 +15,13 @@ vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 vprobe_on factor 0 1
 xprobe out agnd factor bench_probe
 
-* Start the enable latch enabled and the range latch low.
-.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
-+ v(xdut.xcore.pdr)={vdd} v(xdut.xcore.pdrb)=0 v(xdut.xcore.pdr_lv)={vddl}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 .control
 * The high stage can ring near 50 MHz, which trapezoidal steps hide or invent.

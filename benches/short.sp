@@ -1,5 +1,5 @@
 sitbias short: out shorted through 10 Ohm to vss, then to vdd, for 100 us each, at 2.25 V
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -17,7 +17,7 @@ vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 
 * SHORTS
@@ -28,9 +28,8 @@ vclose_vdd close_vdd 0 pwl(0 0 170u 0 170.01u 1 270u 1 270.01u 0)
 bshort_vss out 0 i = v(close_vss) * v(out) / 10
 bshort_vdd vdd out i = v(close_vdd) * (v(vdd) - v(out)) / 10
 
-* Start the enable latch enabled and the range latch at the chosen range.
-.nodeset v(xdut.xcore.pd)=0 v(xdut.xcore.pdb)={vdd} v(xdut.xcore.pd_lv)=0
-+ v(xdut.xcore.pdr)={vdd * (1 - rng)} v(xdut.xcore.pdrb)={vdd * rng} v(xdut.xcore.pdr_lv)={vddl * (1 - rng)}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 .control
 option method=gear
@@ -38,8 +37,8 @@ save v(out) v(close_vss) v(close_vdd) v(vdd)
 
 * The p-well ties of the high stage are read by device name, which only its schematic keeps.
 if rng > 0.5
-  save @m.xdut.xcore.xhigh.xtie_n2.msky130_fd_pr__nfet_g5v0d10v5[id]
-  save @m.xdut.xcore.xhigh.xtie_n1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  save @m.xdut.xloop.xhigh.xtie_n2.msky130_fd_pr__nfet_g5v0d10v5[id]
+  save @m.xdut.xloop.xhigh.xtie_n1.msky130_fd_pr__nfet_g5v0d10v5[id]
 end
 
 tran 1n 320u 0 20n
@@ -107,8 +106,8 @@ echo "recovery_error_mv = $&recovery_mv"
 * P-WELL TIES
 * Drain current of each tie from out (or pg) into its well, largest each way over the run
 if rng > 0.5
-  let tie_n2 = 1000 * @m.xdut.xcore.xhigh.xtie_n2.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let tie_n1 = 1000 * @m.xdut.xcore.xhigh.xtie_n1.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let tie_n2 = 1000 * @m.xdut.xloop.xhigh.xtie_n2.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let tie_n1 = 1000 * @m.xdut.xloop.xhigh.xtie_n1.msky130_fd_pr__nfet_g5v0d10v5[id]
   let tie_n2_max_ma = vecmax(tie_n2)
   let tie_n2_min_ma = vecmin(tie_n2)
   let tie_n1_max_ma = vecmax(tie_n1)

@@ -1,5 +1,5 @@
 sitbias startup: power-up with en low, vdd first or vddl first; the output must stay low until en
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -20,7 +20,7 @@ vdac dac agnd pwl(0 {0.28125 * order} 20u {0.28125 * order} 21u 0.28125)
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 
 .control
@@ -29,7 +29,7 @@ if rng > 0.5
   option method=gear
 end
 
-save v(out) v(xdut.xcore.pd) v(xdut.xcore.ng)
+save v(out) v(xdut.xloop.pd) v(xdut.xloop.xcore.ng)
 tran 10n 120u 0 50n
 meas tran off_v max v(out) from=0 to=41u
 meas tran final_v avg v(out) from=110u to=120u
@@ -37,8 +37,8 @@ let outside = (abs(v(out) - final_v) gt 0.01 * final_v) * (time gt 41u)
 let last_exit = vecmax(time * outside) - 41u
 let wake_us = 1e6 * (last_exit + abs(last_exit)) / 2
 meas tran peak_after_v max v(out) from=41u to=120u
-meas tran ng_ramp_peak_v max v(xdut.xcore.ng) from=0 to=10u
-meas tran pd_ramp_peak_v max v(xdut.xcore.pd) from=0 to=10u
+meas tran ng_ramp_peak_v max v(xdut.xloop.xcore.ng) from=0 to=10u
+meas tran pd_ramp_peak_v max v(xdut.xloop.pd) from=0 to=10u
 let off_mv = off_v * 1000
 echo "off_mv = $&off_mv"
 echo "wake_us = $&wake_us"

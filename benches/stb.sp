@@ -1,5 +1,5 @@
 sitbias stb: loop gain by Tian's method at the divider's top
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param vset = 2.25
@@ -16,7 +16,7 @@ vdac dac agnd {vset / 8}
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sense ncs ncs sitbias_core
+xdut vdd 0 agnd vddl en rng ibias vin out sense ncs ncs dut
 cload out agnd 50p
 
 * LOAD
@@ -25,9 +25,8 @@ cload out agnd 50p
 .param idraw = {load * 10 * (vset < 3.0 ? 2m * exp((vset - 3.0) / 0.25) - 1m : 1m)}
 iload out agnd {idraw}
 
-* Start the enable latch enabled and the range latch at the chosen range.
-.nodeset v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.pd_lv)=0
-+ v(xdut.pdr)={vdd * (1 - rng)} v(xdut.pdrb)={vdd * rng} v(xdut.pdr_lv)={vddl * (1 - rng)}
+* Start the enable latch enabled.
+.nodeset v(xdut.xloop.pd)=0 v(xdut.xloop.xcore.pdb)={vdd} v(xdut.xloop.pd_lv)=0
 
 * PROBE
 * The loop is broken between the output node and the divider's top. vinj

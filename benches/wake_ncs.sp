@@ -1,5 +1,5 @@
 sitbias wake_ncs: wake with ncs forced to vdd in power-down
-.include ../cells/sitbias.spice
+.include loop.spice
 .include fixture.spice
 
 .param rng = 0
@@ -17,18 +17,18 @@ vdac dac agnd 0.28125
 rdac dac vin 2k
 xsink ibias 0 bench_sink
 vagnd agnd 0 0                      $ Kelvin line from the DAC's ground
-xdut vdd 0 agnd vddl en rng ibias vin out sitbias
+xdut vdd 0 agnd vddl en rng ibias vin out out ncs ncs dut
 cload out agnd 50p
 
 * The latch, n2's gate and the output start where power-down holds them, so that only
 * ncs is out of place.
-.ic v(xdut.ncs)={vdd} v(xdut.xcore.pd)={vdd} v(xdut.xcore.pdb)=0 v(xdut.xcore.pd_lv)={vddl}
-.ic v(xdut.xcore.ng)=0 v(out)=0
+.ic v(ncs)={vdd} v(xdut.xloop.pd)={vdd} v(xdut.xloop.xcore.pdb)=0 v(xdut.xloop.pd_lv)={vddl}
+.ic v(xdut.xloop.xcore.ng)=0 v(out)=0
 
 .control
-save v(out) v(xdut.ncs)
+save v(out) v(ncs)
 tran 10n 40u 0 20n
-meas tran ncs_at_en_v find v(xdut.ncs) at=2u
+meas tran ncs_at_en_v find v(ncs) at=2u
 meas tran out_before_en_v max v(out) from=0 to=2u
 meas tran peak_after_v max v(out) from=2u to=40u
 meas tran final_v avg v(out) from=35u to=40u

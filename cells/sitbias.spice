@@ -1,19 +1,26 @@
 * sitbias top level
 
-.subckt sitbias vdd vss agnd vddl en rng ibias vin out
-xcore vdd vss agnd vddl en rng ibias vin out out ncs ncs sitbias_core
+.subckt sitbias vdd vss agnd vddl en ibias vin out
+xloop vdd vss agnd vddl en vss ibias vin out out ncs ncs sitbias_loop
 .ends sitbias
 
-* The core brings the divider's top out as its own port, so that the stability
-* testbench can break the loop there, and the high stage's input for the same reason.
-.subckt sitbias_core vdd vss agnd vddl en rng ibias vin out sense ncs ncs_hi
+* LOOP LEVEL
+* The testbenches instantiate this level, which has the loop's break points as ports: sense, the
+* divider's top, and ncs_hi, where sitbias_dual's loop level feeds its 10 mA stage. Both loop
+* levels share these ports, so that one set of testbenches serves both products. rng and ncs_hi
+* are unused here.
+.subckt sitbias_loop vdd vss agnd vddl en rng ibias vin out sense ncs ncs_hi
+xcore vdd vss agnd vddl en ibias vin out sense ncs csg bp bn pd pd_lv sitbias_core
+.ends sitbias_loop
+
+* The core brings out the nets that a second output stage needs: ncs, the CS gate for its limit,
+* and the bias and power-down lines.
+.subckt sitbias_core vdd vss agnd vddl en ibias vin out sense ncs csg bp bn pd pd_lv
 xlshift vdd vss vddl en pd_lv pd pdb sitbias_lshift
-xlshift_rng vdd vss vddl rng pdr_lv pdr pdrb sitbias_lshift
 xbias vdd vss ibias pd_lv pd pdb bp bpc bn bnc sitbias_bias
 xota vdd vss agnd vin fb ncs csg bp bpc pd pd_lv sitbias_ota
 xdiamond vdd vss ncs out bp bn pd pd_lv pg isrc isnk ng sitbias_diamond
-xhigh vdd vss ncs_hi out bp bn pd pdr pd_lv pdr_lv isrc isnk ngh pgh agnd sitbias_diamond_hi
-xlimit vdd vss isrc isnk csg bp bn ng pg ngh pgh sitbias_limit
+xlimit vdd vss isrc isnk csg bp bn ng pg sitbias_limit
 xdivider sense fb agnd vss sitbias_divider
 
 * DEEP N-WELL POCKETS OF THE DIAMOND
@@ -54,8 +61,6 @@ cw_isnk isnk vss 40f                $ estimate
 cw_csg csg vss 5f                   $ estimate: the limit sits beside the OTA's CS stage
 cw_ng ng vss 40f                    $ estimate: n2's gate to the limit's pull
 cw_pg pg vss 40f                    $ estimate
-cw_ngh ngh vss 150f                 $ estimate: the high stage's gate lines along its output rows
-cw_pgh pgh vss 300f                 $ estimate
 cw_pd pd vss 60f                    $ estimate: power-down line to every pull
 cw_pdb pdb vss 60f                  $ estimate
 cw_pdlv pd_lv vss 60f               $ estimate

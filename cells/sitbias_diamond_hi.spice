@@ -1,4 +1,4 @@
-.subckt sitbias_diamond_hi vdd vss in out bp bn pd pdr pd_lv pdr_lv isrc isnk ng pg agnd
+.subckt sitbias_diamond_hi vdd vss in out bp bn pd pdr pd_lv pdr_lv isrc isnk ng pg wn1 wn2 agnd
 
 * RANGE LOGIC
 * on is high only with en and rng both high. The vddl-domain pulls hold it low while vdd ramps.
@@ -33,6 +33,37 @@ xcramp_pd cramp pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xcramp_pdlv cramp pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xccramp cramp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF, about 1.1 V/us, so the current ramps over about 2 us
 
+* RAMP TIES
+* Outside a range change each ramp is tied to its rail, so that every state of en and rng has one
+* firm operating point. A window opens on each edge of on through a coupling capacitor, whose node
+* a sink from bn then discharges, and closes about 22 us later at tt, some 15 us after both ramps
+* have ended; range_change holds at every corner, so no tie closes on a moving ramp. While a window is open only the ramps' currents move them. Outside the windows
+* the ties hold the ramps at vdd with on high and at vss with on low. In DC both window nodes sit
+* at vss, where nothing needs to hold them firmly. Held by their 1.4 and 2.8 uA currents alone, the
+* ramps sat near vss under the conductance that ngspice places on every node while it steps gmin,
+* the stage read as parked with rng high, and the DC sweeps at rng high fell back to transient
+* operating points at every corner. A reset of the window node by off, tried first, overlapped
+* on's own edge, so the window opened to 1.6 V instead of 4.9 V and closed in 2 us, before the
+* current ramp had ended, and the tie's step moved out by 69 mV (range testbench at tt).
+xwon_c on won sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, so won rises to about 4.9 V on on's edge
+xwon_snk won bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.17 uA, 22 us from 4.9 V to the detector's 1 V at tt; on's falling edge takes won below vss, and the sink then conducts from vss
+xwon_ip won_b won vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so it trips about one NMOS threshold above vss
+xwon_in won_b won vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwon2_p won_open won_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwon2_n won_open won_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwoff_c off woff sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ the same on off's edge
+xwoff_snk woff bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwoff_ip woff_shut woff vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwoff_in woff_shut woff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtie_wup1 tie_wup off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ some tens of uA against the ramps' few
+xtie_wup2 wramp won_open tie_wup vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie_cup1 tie_cup off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie_cup2 cramp won_open tie_cup vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie_wdn1 wramp off tie_wdn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie_wdn2 tie_wdn woff_shut vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie_cdn1 cramp off tie_cdn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie_cdn2 tie_cdn woff_shut vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * FOLLOWER BIAS
 * The high followers' own bias diodes take their current from the current ramp in two parts. A
 * tenth of it comes first, through a short device that is fully on about one threshold up the
@@ -47,36 +78,32 @@ xbias_lift1 bias_lift1 bias_lift1 bias_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4
 xbias_lift2 bias_lift2 bias_lift2 bias_lift1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias_ramp bph cramp bias_lift2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reaches 9 uA within about 1 V of its threshold
 xbias_pdiode bph bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as a source unit
-xbias_pmirror1 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units, so that bnh keeps up with bph at a tenth of the current
-xbias_pmirror2 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias_pmirror3 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbias_pmirror4 bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias_pmirror bnh bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ four units, so that bnh keeps up with bph at a tenth of the current
 xbias_ndiode bnh bnh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four bn units
 xcbph bph vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, PMOS line bypassed to vdd
 xcbnh bnh vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
-* Three long devices in series hold each line at its rail with about 1 uA while the current ramp
-* is not running, so that the lines have an operating point.
-xhold_bph1 bph run hold_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_bph2 hold_p1 run hold_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_bph3 hold_p2 run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_bnh1 bnh run_b hold_n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_bnh2 hold_n1 run_b hold_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_bnh3 hold_n2 run_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Once the stage is parked, and so only after the current ramp has come down, a switch ties each
+* line to its rail, so that the lines have a firm operating point. Held by run through three long
+* devices at about 1 uA instead, the lines were among the weak nodes that made the DC sweeps at
+* rng low need 2.3 times the Newton iterations of the 1 mA driver alone (dc testbench at tt).
+xhold_bph bph unpark vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ some tens of uA: holds the line, yet gives way at once when park falls
+xhold_bnh bnh park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The stage counts as idle once the bias diode carries under about 1% of its current, read by a
-* copy of the diode at ten times its width against a weak load.
-xseen_p current_seen bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xseen_n current_seen bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one tenth of a bn unit
-xseen_pd current_seen pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds it idle in power-down
-xseen2_p current_idle current_seen vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xseen2_n current_idle current_seen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xseen3_p current_up current_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xseen3_n current_up current_idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The stage counts as idle once the current ramp is below about one NMOS threshold, where the
+* bias devices on the ramp carry nothing. The reading follows the ramp's capacitor, which only
+* delays and is set by run through a DC path, so the stage never acts on a level that it measures
+* and each state of en and rng has one operating point. A reading of the bias diode's own current
+* fed back into park: under the 1 uS that ngspice places on every node while it steps gmin, it
+* took the parked stage for running, and the DC sweeps at rng low failed to converge.
+xidle_p current_idle cramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so it trips about one NMOS threshold above vss
+xidle_n current_idle cramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup3_p current_up current_idle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup3_n current_up current_idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SEQUENCE
 * run starts the current ramp once on is high and the well ramp has passed wells_up, near the
 * top of the supply, where every well has reached out. park holds the stage while run is low and
-* the followers' current has gone. The well ramp falls only once the stage is parked.
+* the current ramp has come down. The well ramp falls only once the stage is parked.
 xup_p wells_up_b wramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so it trips about one PMOS threshold below vdd
 xup_n wells_up_b wramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xup2_p wells_up wells_up_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,18 +140,7 @@ xpark_gate gate park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.2
 * by their widths and the first stage carries about a tenth of it. The source follower carries
 * half the sink's current, because n2's gate needs about half the charge of p2's to reach its
 * level, and both gates then arrive together when the stage turns on.
-xsource1 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twelve units of the high bias line, 120 uA
-xsource2 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource3 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource4 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource5 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource6 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource7 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource8 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource9 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource10 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource11 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsource12 ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsource ng bph vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 mult=12 $ twelve units of the high bias line, 120 uA
 xp1 vss gate ng ng sky130_fd_pr__pfet_g5v0d10v5 w=672 l=1 ad=194.88 as=194.88 pd=1344.58 ps=1344.58 $ 2.4 first-stage p1, 120 uA at its density
 
 * N1 FOLLOWER AND ITS SINK
@@ -143,56 +159,23 @@ xcdamp gate agnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * N2 OUTPUT FOLLOWER
 * Ten times the first stage's n2, as eight devices of ten units; 11 mA sourced at ss_cold keeps
-* the first stage's current density. Its p-well is wn2, at out when the stage is on.
-xn2_1 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_2 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_3 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_4 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_5 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_6 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_7 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
-xn2_8 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58
+* the first stage's current density. Its p-well is wn2, at out when the stage is on. Identical
+* units stand as one instance with m and the kit's mult, which scales the mismatch by the units'
+* total area, so that the simulator evaluates one device instead of eight. With every unit of
+* n2, p2, the p1 source and the bias mirror written out, the dc testbench at rng low took a
+* quarter longer (tt).
+xn2 vdd ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=575 l=1 ad=166.75 as=166.75 pd=1150.58 ps=1150.58 m=8 mult=8
 
 * P2 OUTPUT FOLLOWER
-* Ten times the first stage's p2, in one n-well at out
-xp2_1 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_2 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_3 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_4 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_5 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_6 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_7 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_8 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_9 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_10 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_11 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_12 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_13 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_14 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_15 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_16 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_17 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_18 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_19 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_20 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_21 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_22 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_23 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_24 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_25 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_26 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_27 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_28 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_29 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_30 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_31 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
-xp2_32 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58
+* Ten times the first stage's p2, as 32 devices in one n-well at out
+xp2 vss pg out out sky130_fd_pr__pfet_g5v0d10v5 w=700 l=1 ad=203 as=203 pd=1400.58 ps=1400.58 m=32 mult=32
 
 * LIMIT SENSE DEVICES
-* At 1/2000 of each output device, beside the first stage's sense devices at 1/50 on the same
-* lines, so that sitbias_limit sees both stages' current at about 1/550 in the high range.
-xsense_n isrc ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=2.3 l=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ n2 / 2000, in n2's p-well
-xsense_p isnk pg out out sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=1 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ p2 / 2000, in p2's well
+* At about 1/450 of each output device, for a limit of the stage's own. Against the limit's four
+* units of the bias current the onset is then about 18 mA of this stage's current, above its
+* share of 15 mA, and the short current stays within 40 mA with the first stage's added.
+xsense_n isrc ng out wn2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ n2 / 460, in n2's p-well
+xsense_p isnk pg out out sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ p2 / 448, in p2's well
 
 * P-WELL SWITCHES
 * Each p-well sits at vss while the stage is off, so the deep n-well's capacitance from vdd lands
@@ -213,17 +196,10 @@ xpark_ng ng park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.14
 xpark_ngpd ng pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in power-down at vss, against the park at out, to hold n2 off through a vdd ramp
 xpark_nglv ng pd_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpark_pg pg park out wn1 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ in n1's p-well, not in bare substrate
-
-* JUNCTION ESTIMATES
-* At the planned pockets and wells until the stage is drawn: ten times the first stage's n2 pocket
-* and p2 well, five times its n1 pocket. The bottoms are folded into equivalent perimeters at each
-* junction's reverse bias at tt, as in sitbias_core, and p2's well bottom, which extraction gives
-* as capacitance to vss, stands as a capacitor.
-xpocket_n2 wn2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=12900 $ 14358 um2 and 480 um at 2.75 V
-xpocket_n1 wn1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-9 perim=990 $ 1022 um2 and 130 um at 3.95 V
-xdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-9 perim=1500 $ 19676 um2 and 560 um at 5 V
-xwell_p2 vss out sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-9 perim=1000 $ 44170 um2 well at out, sidewall
-cwell_p2 out vss 5.9p $ its bottom, ten times the first stage's extracted figure
-cwell_p1 ng vss 450f $ p1's n-well at ng, five times the first stage's
+* With out forced high, up to 0.7 V above vdd, the NMOS park can lift pg no higher than about one
+* threshold, raised by its body at vss, below vdd: pg sat at 3.4 V with out at 4.5 V, the parked
+* p2 conducted, and the DC points with current pushed into out failed to converge. A PMOS park in
+* p2's well takes pg the rest of the way to out.
+xpark_pgp pg unpark out out sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in p2's well at out, off while the stage runs
 
 .ends sitbias_diamond_hi

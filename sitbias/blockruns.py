@@ -26,11 +26,12 @@ class SimulationError(RuntimeError):
 
 # BLOCK RUNS
 
-def run_decks(folder, header, netlist, root):
+def run_decks(folder, header, netlist, root, loop):
     for deck in DECKS:
         with open(os.path.join(root, "benches", deck + ".sp")) as source:
             text = source.read()
         text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist).replace("@ROOT@", root)
+        text = text.replace("@LOOP@", loop)
         path = os.path.join(folder, deck + ".sp")
         with open(path, "w") as target:
             target.write(text)
@@ -118,7 +119,9 @@ def magnitude_on(axis, frequency, response):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__ + " Run by signoff as the model testbench, which sets "
                                      "SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
-    parser.parse_args(argv)
+    parser.add_argument("--loop", default="benches/loop.spice",
+                        help="the product's loop level for the testbenches, from the project's root")
+    args = parser.parse_args(argv)
 
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -128,9 +131,13 @@ def main(argv=None):
         print(f"blockruns: {missing} is not set", file=sys.stderr)
         return 2
     root = os.getcwd()
+    loop_file = os.path.join(root, args.loop)
+    if not os.path.isfile(loop_file):
+        print(f"blockruns: no loop level at {args.loop}", file=sys.stderr)
+        return 2
 
     try:
-        run_decks(folder, header, netlist, root)
+        run_decks(folder, header, netlist, root, loop_file)
         loop, crossover = build_loop(folder)
 
         frequency, closed = read_raw(os.path.join(folder, "closed.raw"), ["v(out)"])

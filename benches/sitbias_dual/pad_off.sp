@@ -1,0 +1,1 @@
+../pad_off.sp

@@ -1,0 +1,1 @@
+../psr.sp
