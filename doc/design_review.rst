@@ -8,7 +8,8 @@ statements found wrong on the first landing by runs outside the project's own
 testbenches, and the K rows came from reading the drawn core and from such runs on
 it. The A rows came from a review of the plan to return the gain stage and the
 divider's body to agnd, and the C rows from a review of the plan for the output
-current limit, both worked by hand. The table keeps every finding, what was done about it, and the bench, row,
+current limit, both worked by hand. The V rows came from a review of the plan to split
+the two-range variant into a product of its own, sitbias_dual, worked by hand. The table keeps every finding, what was done about it, and the bench, row,
 planted fault or run that shows it. Runs outside CI are ``make offset300`` and
 ``make crossings``, whose report is doc/crossings.md.
 
@@ -256,7 +257,7 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        by their folded estimates, which the datasheet states.
      - pad and pad_off testbenches (signoff run of 2026-12-23, diamond
        extracted): rows limit_below_vss (0.51 V against at least 0.3 V),
-       limit_above_vdd (0.59 V against 0.3 V), pad_low_voltage_pins and
+       limit_above_vdd (0.54 V against 0.3 V), pad_low_voltage_pins and
        pad_off_low_voltage_pins (en, vin and vddl at most 31 pA against
        1 uA); the datasheet's absolute-maximum and probe-pad tables. The
        guards are to come with the drawing of every leaf.
@@ -362,5 +363,56 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        the limit's mirrors conduct nothing.
      - limit_onset row: out within 9.6 uV of its unloaded level with 1.5 mA
        drawn or pushed at 1.5, 2.25 and 3.0 V against 1 mV (limit testbench,
-       same run), which also prints the onset, the first 50 uA step that moves
-       out by 1 mV, at 2.2 to 2.55 mA.
+       same run), which also prints the onset, the first 100 uA step that moves
+       out by 1 mV, at 2.2 to 2.6 mA.
+   * - V1
+     - The variant's CI time cannot hold: it reruns every run of the driver
+       at rng low and adds the high range's, and the first build took 2545 s
+       for CI.
+     - high
+     - Two configurations, so that the driver never runs the variant's
+       rows. Every rng-low run of the variant converges by a plain operating
+       point: the parked stage's state is set by its inputs alone, and its
+       ramps are tied to their rails outside a range change (see
+       doc/failures.md). The limit and pad testbenches take 100 and 50 steps
+       instead of 200 and 100, with the same checks. The plan's 1.5 times the
+       driver's time for each rng-low run is not met, with the reason in the
+       README.
+     - ``.ci/run`` prints each configuration's time against its budget. Timed
+       ``signoff sim`` at tt and rng low of each shared testbench on both
+       configurations (2026-12-23): no fallback in any of 47 runs, 1.4 to 2.2
+       times the driver's time, 1.8 in all (README, sitbias_dual).
+   * - V2
+     - Testbenches that break the loop cannot reach the variant's loop once
+       the core holds no 10 mA stage.
+     - high
+     - Each product has a loop level with the break points as ports (vdd vss
+       agnd vddl en rng ibias vin out sense ncs ncs_hi), and each top is that
+       level with sense on out and ncs_hi on ncs. Every testbench
+       instantiates the loop level of its folder's loop.spice, and
+       benches/sitbias_dual/ holds links to the same decks beside the
+       variant's loop.spice.
+     - phase_margin at rng low 84.7 deg and phase_margin_hi 83.8 deg with the
+       10 mA probe's current drawn, local_pm_hi 68.2 deg and the model's
+       bandwidth within 0.58% in signoff/sitbias_dual.toml (signoff run of
+       2026-12-23), each read on the variant's own loop.
+   * - V3
+     - A short to vdd at rng low might turn on the parked p2 of the 10 mA
+       stage.
+     - low
+     - The pulls on the 10 mA stage's gates left sitbias_limit; the stage has
+       its own. The NMOS park of p2's gate could lift it no higher than about
+       3.4 V, and the parked p2 did conduct with out forced to 4.5 V, so a PMOS
+       park in p2's well now takes the gate to out (doc/failures.md).
+     - In signoff/sitbias_dual.toml at rng low (signoff run of 2026-12-23):
+       short_sink 3.07 mA at worst, as in the driver, and an overshoot of
+       0.018 mV after release (short_recovery); limit_above_vdd 0.54 V and limit_below_vss 0.38 V against 0.3 V
+       (pad testbench, out forced from 0.7 V below vss to 0.7 V above vdd).
+   * - V4
+     - A shared file of own rows in signoff/ would stop the CI loop, which
+       runs every configuration there.
+     - low
+     - The driver's own rows live in signoff/sitbias.rows.toml, which both
+       configurations include, and the Makefile skips ``*.rows.toml`` as it skips
+       ``*.limits.toml``.
+     - ``.ci/run`` reaching and timing every configuration.

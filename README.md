@@ -48,16 +48,8 @@ matching, wells and wiring set the gain, the idle current, the limit's ratio and
 row is simulated with both blocks extracted. The OTA, bias block, level shifter and sitbias_limit are
 schematic.
 
-A second range serves larger probes, which collect about ten times the current. With rng high,
-sitbias_diamond_hi, a second diamond driven from ncs in parallel with the first, adds an output pair ten times
-as wide, sized for 11 mA at ss_cold. Both stages' followers run at one current density, so the 1 mA stage
-carries about a tenth of the load and stays under its own limit. The high stage's sense devices, at 1/2000 of
-its pair, share the limit's lines with the first stage's. rng reaches 5 V through a second sitbias_lshift,
-which comes up low without vddl. While the stage is off (en or rng low) its p-wells sit at vss, its gates are
-parked and its follower gates are cut from ncs. It turns on and off over about 5 us, timed by two ramps: the
-p-wells rise to out through source-follower ties and are then held there within tens of ohms, and only then
-do the followers' currents rise, a tenth first so that both gates reach their levels, then the rest. Turning
-off runs the other way. The high stage is schematic, with estimated junctions and wire loads.
+A second product, sitbias_dual, adds a 10 mA range for larger probes. It is built from the same leaves and
+is described in its own section below, after the driver's.
 
 A Python model of the loop (sitbias/model.py) takes its parameters from block runs at each corner and agrees
 with the transistors' closed-loop bandwidth within 0.7%. It runs full 10 ms sweeps into the probe model and
@@ -73,7 +65,6 @@ is the product's datasheet.
 | agnd | reference | within 50 mV of vss | the DAC's ground, run as a Kelvin line to the divider's lower end and the OTA's pocket; carries a constant 134 to 140 uA at 2.25 V and none of the probe's current |
 | vddl | supply | 1.62 to 1.98 V | enable domain; must be up before en rises |
 | en | input | 0 or vddl | high drives the probe, low powers down |
-| rng | input | 0 or vddl | high selects the 10 mA range; static during a sweep, changed between sweeps; low when vddl is absent |
 | ibias | bias | 10 uA drawn out of the pin | by the chip's sink, which returns to vss, not agnd; the pin sits at 1.63 to 2.36 V with 10 uA over the corners and crossings, so the sink must work down to 1.6 V; 0 V in power-down |
 | vin | input | 187.5 to 375 mV | DAC ramp |
 | out | output | 1.5 to 3.0 V, -1 to +1 mA | probe electrode and 50 pF; returned to vss through the 160 kOhm divider in power-down |
@@ -119,7 +110,7 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | Distance from the level 10 to 50 us after release (own row) | at most 1 mV | 0.0004 mV | ss_hot | extracted core |
 | Ringing of the short current from 1 us after closing (own row) | at most 0.25 mA | 0.018 mA | tt | extracted core |
 | Forcing below vss through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.51 V | ff_cold | extracted core |
-| Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.59 V | ss_hot | extracted core |
+| Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.54 V | ss_hot | extracted core |
 | Current in en, vin or vddl with out forced beyond a rail (own row) | at most 1 uA | 31 pA | ss_hot | extracted core |
 | The same with the chip unpowered and the probe on out (own row) | at most 1 uA | below 1 fA | every corner | extracted core |
 
@@ -187,6 +178,97 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | divider_fb_tap | the fb tap drawn one unit along the row | LVS of the divider | LVS fails; by count of units the ratio would fall to 16/10 = 1.6 |
 | limit_sense_gate | the source-side sense device's gate riser drawn up to the out rail instead of down to n2's gate band | short_source | 92 to 151 mA over the corners |
 
+## sitbias_dual, the two-range variant
+
+sitbias_dual (cells/sitbias_dual.spice) is a second product for larger probes, which collect about ten times
+the current. It is built from the driver's leaves: sitbias_core as in sitbias, a second sitbias_lshift that
+brings rng to 5 V, the 10 mA stage sitbias_diamond_hi, and a second sitbias_limit for that stage. With rng high
+the 10 mA stage, a second diamond driven from ncs in parallel with the first, adds an output pair ten times as
+wide, sized for 11 mA at ss_cold. Both stages' followers run at one current density, so the 1 mA stage carries
+about a tenth of the load. The stage limits itself: its sense devices, at about 1/450 of its pair, feed the
+second sitbias_limit, which steers into the same CS gate as the first and pulls the stage's own gates.
+
+While the stage is off (en or rng low) its p-wells sit at vss, its gates are parked at out and its follower
+gates are cut from ncs. p2's gate has a PMOS park in p2's well beside the NMOS one, so that the parked p2 stays
+off with out forced above vdd. The stage turns on and off over several microseconds, timed by two ramps: the
+p-wells rise to out through source-follower ties, and only then do the followers' currents rise, a tenth
+first, then the rest. Turning off runs the other way, and the gates are parked once the current ramp has come
+down. Outside a range change each ramp is tied to its rail, and a window of about 22 us at tt that opens on each edge
+of the range signal lets the ramps' currents alone move them. Every state of en and rng therefore has one DC
+operating point set by the inputs, with nothing that the stage measures feeding back into its state. The
+stage is schematic, with estimated junctions and wire loads at the variant's loop level.
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd, vss, agnd, vddl, en, ibias, vin | | | as in sitbias |
+| rng | input | 0 or vddl | high selects the 10 mA range; static during a sweep, changed between sweeps; low when vddl is absent |
+| out | output | 1.5 to 3.0 V, -1 to +1 mA with rng low, -10 to +10 mA with rng high | probe electrode and 50 pF; returned to vss through the 160 kOhm divider in power-down |
+
+signoff/sitbias_dual.toml includes the locked limits and the driver's own rows (signoff/sitbias.rows.toml), so
+every row of the table above runs again at rng low with the parked stage present, and adds the high range's
+rows, the guard ground_rejection_1meg_low and the fault high_well_at_out. Its last run (`signoff run
+signoff/sitbias_dual.toml` of 2026-12-23 on this revision, diamond and divider extracted, the 10 mA stage
+schematic) met 47 of its 52 rows. The rows not met are listed in signoff/pending, so the run ends SIGNOFF OPEN.
+
+At rng low every row of the driver is met with the parked stage present except held_off, which reads 148.19 mV
+at ss_hot and 5.5 V against 100 mV (55.26 mV for the driver alone). The figures that moved most against the
+driver's run: supply step 10.8 mV (9.6), ground rejection at 1 MHz 32.6 dB (35.9), forcing below vss that the
+limit still holds 0.38 V (0.51). The high range's rows and the variant's own:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| gain_hi | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | met |
+| gain_hi_mismatch, 30 samples | 7.92 to 8.08 V/V | 7.984 to 8.016 V/V | tt | met |
+| phase_margin_hi, no load and the 10 mA probe's current at 1.5, 2.25, 3.0 V | at least 50 deg | 83.8 deg | ss_hot, 3.0 V, loaded | met |
+| bandwidth_hi | at least 500 kHz | 677 kHz | ss_hot | met |
+| inl_hi, probe model at factor 10 | at most 10 mV | 0.012 mV | ss_hot | met |
+| psrr_10k_hi | at least 40 dB | 79.1 dB | ss_hot | met |
+| psrr_1meg_hi | at least 30 dB | 39.2 dB | tt | met |
+| supply_step_hi | at most 20 mV | 20.6 mV | ss_hot | not met |
+| iq_hi, both stages | at most 6 mA | 5.59 mA | tt | met |
+| sweep_hi, probe model at factor 10 | at most 50 mV | 6.4 mV | ss_hot | met |
+| held_off_hi, both power-up orders | at most 100 mV | 148.2 mV | ss_hot, 5.5 V, vdd first | not met |
+| range_change, both edges | at most 50 mV | 32.7 mV | ff_cold | met |
+| range_settling | at most 1 mV | 0.007 mV | ss_cold | met |
+| limit_onset_hi, 15 mA drawn or pushed | at most 1 mV | 0.010 mV | ss_hot | met |
+| short_source_hi, 10 Ohm to vss | at most 40 mA | 32.8 mA | ff_cold | met |
+| short_sink_hi, 10 Ohm to vdd | at most 40 mA | 55.7 mA | ff_cold | not met |
+| short_recovery_hi, overshoot | at most 100 mV | 0.001 mV | ss_hot | met |
+| short_settling_hi | at most 1 mV | 0.0005 mV | ss_hot | met |
+| ground_rejection_1meg_low, guard at rng low | at least 35 dB | 32.6 dB | ss_hot | not met |
+| ground_rejection_1meg_hi (stretch) | at least 30 dB | 33.3 dB | ss_hot | met |
+| local_pm_hi, the stage's own loop | at least 50 deg | 68.2 deg | ff_cold, 1.5 V | met |
+| local_ringing_hi | at most 1 us | 0.035 us | ss_hot, 1.5 V | met |
+| fault high_well_at_out | caught by held_off_hi | | | not caught: held_off_hi fails without it |
+
+Each testbench that both products share converges at rng low by a plain operating point in sitbias_dual,
+with no transient or source-stepping fallback in any run (`signoff sim CONFIG BENCH --corner tt --at rng=0`
+on each configuration in turn, 8 cores, 2026-12-23, this revision). The plan asks that each such run take at
+most 1.5 times the driver's same run. That is not met: the runs below take 1.4 to 2.2 times as long, 1.8 times
+in all. The variant evaluates 319 MOSFETs against the driver's 193 at every Newton iteration, and needs 1.07
+times its iterations in the dc testbench, because in the kit's HSPICE compatibility mode ngspice solves every
+DC point from its start (doc/failures.md). The times are the sums of each run's own time, over the runs that
+the two configurations share at tt:
+
+| Testbench | Runs | sitbias | sitbias_dual | Ratio |
+|---|---|---|---|---|
+| dc | 31 | 172.8 s | 307.5 s | 1.78 |
+| stb | 3 | 3.0 s | 5.9 s | 1.97 |
+| ac | 1 | 0.7 s | 1.0 s | 1.43 |
+| inl | 1 | 31.9 s | 60.8 s | 1.91 |
+| psr | 1 | 0.6 s | 1.0 s | 1.67 |
+| step | 1 | 3.8 s | 6.9 s | 1.82 |
+| func | 1 | 4.4 s | 7.4 s | 1.68 |
+| startup | 2 | 5.5 s | 12.3 s | 2.24 |
+| ground | 1 | 6.8 s | 13.5 s | 1.99 |
+| oxide | 1 | 0.5 s | 0.8 s | 1.60 |
+| limit | 1 | 22.0 s | 44.0 s | 2.00 |
+| short | 1 | 13.8 s | 25.7 s | 1.86 |
+| pad | 1 | 25.5 s | 36.6 s | 1.44 |
+| pad_off | 1 | 0.5 s | 0.8 s | 1.60 |
+| all | 47 | 292 s | 524 s | 1.80 |
+
+
 ## Using the repository
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Magic,
@@ -210,7 +292,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ (about 6 minutes on 8 cores) |
+| `make signoff` | installs the Python packages, builds the gm/ID tables and the drawn layouts, and runs `signoff run` on every configuration in signoff/ (see CI times below) |
 | `make test` | installs the Python packages and runs the unit tests (under a minute) |
 
 `make sim BENCH=psr CORNER=tt` runs one testbench at one corner while designing. The model testbench saves
@@ -221,20 +303,33 @@ doc/sitbias_divider.png from them. `make datasheet` remakes the datasheet's plot
 the folders of the last `make signoff`. CI runs `.ci/run`, which calls both set-up commands, remakes the
 datasheet's plots to check that the run left every curve they need, prints signoff/pending and how long it took.
 
+CI times: `make signoff` writes each configuration's time to build/signoff-times.txt, and `.ci/run` prints
+them against the plan's budgets on 8 cores: signoff/sitbias.toml with its faults 10 minutes,
+signoff/sitbias_dual.toml 16, each drawn block's configuration 2, and the whole of `.ci/run` 30. A time over
+its budget is printed as such and does not fail the run, because the times depend on the machine. On this
+revision the two products ran side by side on 4 cores each (2026-12-23): sitbias.toml in 271 s with its faults,
+sitbias_dual.toml in 930 s.
+
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a block, and sitbias.spice, the top level that the testbenches include |
+| cells/ | one subcircuit a block; sitbias.spice, the driver's top level, its loop level sitbias_loop and the shared sitbias_core; sitbias_dual.spice, the variant's top and loop levels |
 | layout/ | one gdstk script for each drawn block, and plot.py, which draws the layout pictures |
-| benches/ | ngspice testbenches, one for each row of the specification, the drawn blocks' own rows, ota_margin and wake_ncs, and the fixture (bias sink, probe model) |
+| benches/ | ngspice testbenches, one for each row of the specification, the drawn blocks' own rows, ota_margin and wake_ncs, the fixture (bias sink, probe model) and loop.spice, the driver's loop level as the testbenches instantiate it; benches/sitbias_dual/ holds links to the same testbenches beside the variant's own loop.spice |
 | sitbias/ | gm/ID table builder, raw-file reader, the argument types and the TOML and text-file reading that the commands share (options.py), the nonlinearity fit, the gate-oxide survey (oxide.py), the crossing runs, the loop model (model.py), its block runs (blockruns.py), the probe and its swept-probe analysis (probe.py), and the datasheet's plots |
-| signoff/ | the locked limits, the driver's configuration, one configuration for each drawn block, and the pending list |
+| signoff/ | the locked limits, the driver's configuration (sitbias.toml), the variant's (sitbias_dual.toml), the 1 mA driver's testbenches and own rows that both include (sitbias.rows.toml), one configuration for each drawn block, and the pending list |
 | crossings/ | the configuration of the corner crossings, which includes the driver's |
-| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, ota_agnd_to_vss, divider_ref_to_vss, divider_fb_tap, limit_sense_gate) |
+| tests/ | unit tests, test cases and planted faults (iq_24x, model_bp_to_vss, ota_agnd_to_vss, divider_ref_to_vss, divider_fb_tap, limit_sense_gate, and the variant's high_well_at_out) |
 | doc/ | the datasheet and its plots, design review, design failures, the crossing report and the layout pictures |
 
 ## Testbenches
 
-Every testbench includes the top level. vin is driven through 2 kOhm, en through 1 kOhm from a vddl driver,
+Every testbench instantiates the product's loop level as dut, from loop.spice in the testbench's own folder.
+The loop level has the top's ports, rng, and the loop's break points: sense, the divider's top, and ncs_hi,
+the 10 mA stage's input in sitbias_dual. Each top level is its loop level with sense on out and ncs_hi on ncs.
+benches/ holds the decks and the driver's loop.spice, and benches/sitbias_dual/ holds links to the same decks
+beside the variant's loop.spice, because signoff reads a deck's includes from the folder that the
+configuration names and netlists only the cells that those includes reach. Inner nets are probed under
+xdut.xloop, with the same paths in both products. vin is driven through 2 kOhm, en through 1 kOhm from a vddl driver,
 and the ibias pin is loaded by a cascoded kit NMOS mirror that sinks 10 uA, with 10 MOhm and 1 pF to vss. The
 output carries 50 pF. The DAC, the 50 pF and the probe model return to agnd, and the supplies, the enable
 driver and the bias sink to vss. The two meet at the testbench's ground, except in the ground testbench and
@@ -253,10 +348,12 @@ the oxide testbench's second operating point. The probe model draws I(V) = 2 mA 
 | startup | vdd ramp, vddl 10 us later, en 20 us after that | off_mv, wake_us, peaks of out, n2's gate and pd |
 | ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; operating point at 2.25 V, DC sweep of a -1 to +1 mA load, AC, then vin's ends with 1 mOhm and 1.001 Ohm in the agnd line | agnd_current_ua, ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db, agnd_offset_mv_per_ohm, agnd_gain_err_pct_per_ohm |
 | oxide | power-down operating points with vdd 200 mV above the row's 5.5 V, with agnd at vss and 50 mV below it, each surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices and oxide_agnd_low_max_v, with the worst device's name as ngspice cuts it |
-| limit | DC sweeps of a load on out: -1.5, 0 and +1.5 mA at 1.5, 2.25 and 3.0 V, then -5 to +5 mA in 50 uA steps at 2.25 V | limit_onset_mv, onset_drawn_ma, onset_pushed_ma |
+| limit | DC sweeps of a load on out: -1.5, 0 and +1.5 mA at 1.5, 2.25 and 3.0 V, then -5 to +5 mA in 100 uA steps at 2.25 V | limit_onset_mv, onset_drawn_ma, onset_pushed_ma |
 | short | transient at 2.25 V: 10 Ohm to vss for 100 us, released, then 10 Ohm to vdd for 100 us, released | short_source_ma and short_sink_ma (means from 1 us after closing), their peaks, the time above 5 mA, short_swing_ma (peak to peak from 1 us on), short_ringing_ma (half the current's travel from 1 us on, less its net change), overshoot_mv, recovery_error_mv (10 to 50 us after release) |
 | pad | DC points with out forced through 10 Ohm from -0.7 V to vdd + 0.7 V, enabled at 2.25 V and in power-down | out's voltage and the current into every pin at both ends, pad_limit_below_vss_v and pad_limit_above_vdd_v, the largest current in en, vin and vddl |
 | pad_off | DC point of the unpowered chip, supplies held at 0 V, the probe model and 50 pF on out | out's voltage, the current into every pin, the back-drive into vdd |
+| range (sitbias_dual) | enabled at 2.25 V into the 1 mA probe model, rng raised at 20 us and lowered at 70 us | range_move_mv, range_settle_mv, the level step between the ranges |
+| local (sitbias_dual) | Tian's break between ncs and the 10 mA stage's input, AC current into its two gates, and two 200 mV supply edges with gear and steps of at most 0.25 ns | local_pm_deg (the worst of the input break and the gates' driving-point margins), ring_us |
 | diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm, the sense drains on 0 V meters | supply_ma at out = 2.25 V, sense_ua |
 | divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
 | ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
@@ -317,7 +414,8 @@ diamond and divider extracted, on this revision:
   rejection, and the steering devices are 0.5 um wide and sit in their own leaf beside the CS stage.
 - The CS stage cannot take ncs below agnd, which leaves n2's gate one Vsg of p1 above it. The limit's excess
   therefore also pulls n2's gate down and p2's gate up directly, with a gain of 4, so that it still holds with
-  out forced through 10 Ohm to 0.51 V below vss or 0.59 V above vdd at every corner (pad testbench).
+  out forced through 10 Ohm to 0.51 V below vss or 0.54 V above vdd at every corner (pad testbench, whose forcing steps are
+  about 0.12 V).
 - sitbias_limit is schematic until every leaf is drawn. Its devices sit in the substrate and in n-wells at vdd,
   so it needs no junction estimate in sitbias_core, and its lines to the diamond and the CS gate carry wire
   estimates there.

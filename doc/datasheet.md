@@ -45,7 +45,7 @@ level shifter powers the driver down and returns the output to vss through the d
 |---|---|---|
 | vdd, ripple and transients included, above the lower of vss and agnd | 5.5 V | the g5v0d10v5 gate oxide is rated for 5.5 V, and in power-down n2's gate, the pulls and the level shifter see the whole supply |
 | agnd against vss | -50 to +50 mV | the OTA's pulls and the diamond's pulls at out see agnd's offset on top of the supply, and the divider's n-well to the substrate conducts from about 0.4 V below vss |
-| out, driver enabled | 0.3 V below vss to 0.3 V above vdd | the current limit holds with out forced through 10 Ohm to at least 0.51 V below vss and 0.59 V above vdd, and beyond that the junctions at out conduct (see Probe pad below) |
+| out, driver enabled | 0.3 V below vss to 0.3 V above vdd | the current limit holds with out forced through 10 Ohm to at least 0.51 V below vss and 0.54 V above vdd, and beyond that the junctions at out conduct (see Probe pad below) |
 | out, power-down or unpowered | 0.3 V below vss to 0.3 V above vdd | the pulls and the sink at out and pg sit in bare substrate and inject into it below vss (0.20 to 2.16 mA with out at -0.68 to -0.70 V), and above vdd the n2 pocket conducts into vdd |
 
 The oxide testbench holds the driver in power-down with vdd at 5.7 V (5.5 V and the peak of 200 mV of
@@ -86,8 +86,8 @@ carry no more than their normal currents in any case (the pad_low_voltage_pins r
 
 With the driver enabled the limit holds beyond the rails as well. The CS stage cannot take ncs below agnd,
 which would leave n2's gate one Vsg of p1 above it, so the limit's excess also pulls n2's gate down and p2's
-gate up directly. out can be forced through 10 Ohm to 0.51 to 0.66 V below vss and to 0.59 to 0.67 V above
-vdd before its current passes 5 mA (rows limit_below_vss and limit_above_vdd). Beyond that, below vss the
+gate up directly. out can be forced through 10 Ohm to 0.51 to 0.66 V below vss and to 0.54 to 0.67 V above
+vdd before its current passes 5 mA, in forcing steps of about 0.12 V (rows limit_below_vss and limit_above_vdd). Beyond that, below vss the
 current still comes from vdd through n2, and above vdd the n2 pocket's junction to the deep n-well starts to
 carry current into vdd, most at ss_hot.
 
@@ -159,7 +159,7 @@ from block runs at the same corner (see Model below).
 | Distance from the level 10 to 50 us after release (own row) | at most 1 mV | 0.0004 mV | ss_hot | extracted core |
 | Ringing of the short current from 1 us after closing (own row) | at most 0.25 mA | 0.018 mA | tt | extracted core |
 | Forcing below vss through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.51 V | ff_cold | extracted core |
-| Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.59 V | ss_hot | extracted core |
+| Forcing above vdd through 10 Ohm that the limit still holds (own row) | at least 0.3 V | 0.54 V | ss_hot | extracted core |
 | Current in en, vin or vddl with out forced beyond a rail (own row) | at most 1 uA | 31 pA | ss_hot | extracted core |
 | The same with the chip unpowered and the probe on out (own row) | at most 1 uA | below 1 fA | every corner | extracted core |
 
@@ -302,6 +302,41 @@ OTA's CS stage.
 The divider (65.3 x 97.5 um) is one row of dummy, seven upper units, the two lower units, seven upper units
 and dummy, so every resistor's centroid is the row's centre. The row lies in one n-well tied to ref by its
 n-tap ring, inside the vss substrate ring, so the poly's body capacitance returns to agnd.
+
+## sitbias_dual, the two-range variant
+
+sitbias_dual is a second product, built from the same leaves as sitbias with a 10 mA stage in parallel with the
+first, for probes that collect about ten times the current. Its extra input rng (0 or vddl, high for the
+10 mA range, static during a sweep) selects the range. At rng low it is the driver above with the 10 mA
+stage parked. It is not signed off: its last run (`signoff run signoff/sitbias_dual.toml` of 2026-12-23,
+diamond and divider extracted, the 10 mA stage and its limit schematic with estimated junctions and wire
+loads) met 47 of its 52 rows, and the rest stay in signoff/pending. The variant's figures are kept apart from
+the driver's table above.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Output held off during power-up, rng low | at most 100 mV | 148.2 mV | ss_hot, 5.5 V | not met |
+| Ground rejection at 1 MHz, rng low (guard) | at least 35 dB | 32.6 dB | ss_hot | not met |
+| Closed-loop gain, 10 mA range | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | met |
+| Gain over 30 mismatch samples, 10 mA range | 7.92 to 8.08 V/V | 7.984 to 8.016 V/V | tt | met |
+| Phase margin, no load and the 10 mA probe's current | at least 50 deg | 83.8 deg | ss_hot, 3.0 V | met |
+| Closed-loop -3 dB bandwidth, 10 mA range | at least 500 kHz | 677 kHz | ss_hot | met |
+| Ramp nonlinearity into the probe model at factor 10 | at most 10 mV | 0.012 mV | ss_hot | met |
+| Supply rejection at 10 kHz, 10 mA range | at least 40 dB | 79.1 dB | ss_hot | met |
+| Supply rejection at 1 MHz, 10 mA range | at least 30 dB | 39.2 dB | tt | met |
+| Supply step, 200 mV at 1 MHz, 10 mA range | at most 20 mV | 20.6 mV | ss_hot | not met |
+| Quiescent supply current, both stages | at most 6 mA | 5.59 mA | tt | met |
+| Sweep error into the probe model at factor 10 | at most 50 mV | 6.4 mV | ss_hot | met |
+| Output held off during power-up with rng high, both orders | at most 100 mV | 148.2 mV | ss_hot, 5.5 V | not met |
+| Output move on a range change, both edges | at most 50 mV | 32.7 mV | ff_cold | met |
+| Output shift with 15 mA drawn or pushed | at most 1 mV | 0.010 mV | ss_hot | met |
+| Mean current into a 10 Ohm short to vss, both stages | at most 40 mA | 32.8 mA | ff_cold | met |
+| Mean current from a 10 Ohm short to vdd, both stages | at most 40 mA | 55.7 mA | ff_cold | not met |
+| Overshoot after either short is released, 10 mA range | at most 100 mV | 0.001 mV | ss_hot | met |
+| Phase margin of the 10 mA stage's own loop | at least 50 deg | 68.2 deg | ff_cold, 1.5 V | met |
+
+Every other row of the driver's table is met at rng low with the parked stage present. All figures come from
+the schematic of the 10 mA stage with the diamond and divider extracted.
 
 ## Generated figures
 

@@ -320,3 +320,61 @@ point failed, and the ngspice error voided the whole run, so ground_shift, both 
 had no value at that corner (signoff run of 2026-12-23 on 6ed3ebc). Every corner also ran the deck twice. The
 deck now takes one range, and the high range's 1 MHz rejection is printed by its own stretch row,
 ground_rejection_1meg_hi, whose run starts the latch at rng high.
+
+## Split into two products: the loop level could not come from a [spice] include
+
+The first plan for the split kept one set of decks that instantiate a common name, dut, defined by a small
+adapter that each configuration adds through [spice] include. signoff places such a file as a plain include
+and does not follow it when it gathers a deck's cells, so the cells file of the dc testbench came out empty
+and ngspice stopped on an unknown subcircuit (signoff sim of dc at tt on a scratch copy, 2026-12-23). Naming
+the cells in the bench's cell key was refused, because the deck itself reached none of them. An .if on a
+parameter does not help either, because ngspice expands the instance in the branch not taken. Each product
+now has a folder of testbenches, benches/ for the driver and benches/sitbias_dual/ for the variant, with its
+own loop.spice beside the decks. The variant's decks are links to the driver's, so no testbench is copied,
+and signoff reads each deck's includes from the folder that the configuration names.
+
+## Split into two products: the enable latch's start-up hints were ignored
+
+Once pd and pd_lv became ports of sitbias_core, the nets took the name of the loop level (xdut.xloop.pd), and
+the testbenches' .nodeset on xdut.xloop.xcore.pd named a node that no longer existed. ngspice only warns and
+goes on, and the product's dc testbench still passed with every sample (signoff sim of dc at tt, 2026-12-23).
+The hints now name the nets where they are.
+
+## sitbias_dual: DC sweeps at rng low fell back to transient operating points
+
+signoff runs ngspice in its HSPICE compatibility mode for sky130, and in that mode ngspice solves every point of
+a DC sweep as a new operating point from its junction start, with gmin stepping, instead of from the previous
+point. The dc testbench of the driver alone starts dynamic gmin stepping 21 times for its 21 points, and 6 times
+for 6 points 1 uV apart (dc at tt, run by hand with signoff's start-up file, 2026-12-23). Every DC point is
+therefore an operating point from scratch, and under gmin stepping every weakly driven node starts near vss.
+With the variant's 10 mA stage parked, the DC sweeps at rng low fell back to a transient operating point in 17
+of 30 mismatch samples at tt, and the variant's runs took 3 to 15 times the driver's. Cause: the stage decided
+that it was parked from a copy of its bias diode's current. Under gmin stepping the diode's line sat 1.3 V below
+vdd, the copy read the stage as running, and the stage unparked in the middle of the stepping. Fix: the stage
+counts as idle from its current ramp's capacitor, which the inputs set through a DC path, and the bias lines are
+tied to their rails only once the stage is parked. After the fix all 31 runs of the dc testbench at rng low and
+tt converged without a fallback (signoff sim of dc at tt, 2026-12-23). Clamps that held the parked wells at vss
+were tried first and did not help: the nominal run then failed as well. They were taken out.
+
+## sitbias_dual: DC sweeps at rng high fell back to transient operating points
+
+With the park decision fixed, the dc testbench at rng high fell back to a transient operating point at every
+point past 0.35 V of vin, at tt and in 27 of 30 samples (signoff sim of dc at tt, 2026-12-23). Cause: the two
+ramps that time a range change are charged by 1.4 and 2.8 uA, so under gmin stepping they sat near vss, the
+stage read as parked with rng high, and it turned on in the middle of the stepping. Fix: outside a range change
+each ramp is tied to its rail by a switch, with on high to vdd and with on low to vss. A window of about 22 us at tt
+opens on each edge of on through a coupling capacitor and lets only the ramps' currents move them. In DC the
+window nodes sit at vss, where gmin stepping puts them anyway. The first window node was reset by off, which
+overlapped on's own edge: the window opened to 1.6 V instead of 4.9 V, closed after 2 us before the current ramp
+had ended, and the tie's step moved out by 69 mV against the range_change row's 50 mV (range testbench at tt,
+2026-12-23). Without the reset the window opens to 4.9 V and range_change reads 28.9 mV at tt. The dc testbench
+at rng high then converged at every point without a fallback, in 8.0 s against 51 s (tt, one run, 2026-12-23).
+
+## sitbias_dual: the parked p2 turned on with out forced above the supply
+
+With 3 or 5 mA pushed into out at ss_cold and rng low, the limit testbench's operating points fell back to a
+transient start, and out stopped at 4.54 V where the 1 mA driver alone goes to 5.27 V (limit testbench at
+ss_cold, signoff run of 2026-12-23). Cause: the parked p2's gate was held at out by an NMOS park whose body is at
+vss, which can lift the gate no higher than about 3.4 V. With out at 4.5 V the parked p2 then conducted. This
+is finding V3 of the design review. Fix: a PMOS park in p2's well takes the gate the rest of the way to out. The
+same points then converge at once, and out reaches 5.27 V with 5 mA pushed, as in the driver.
