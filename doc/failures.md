@@ -378,3 +378,22 @@ ss_cold, signoff run of 2026-12-23). Cause: the parked p2's gate was held at out
 vss, which can lift the gate no higher than about 3.4 V. With out at 4.5 V the parked p2 then conducted. This
 is finding V3 of the design review. Fix: a PMOS park in p2's well takes the gate the rest of the way to out. The
 same points then converge at once, and out reaches 5.27 V with 5 mA pushed, as in the driver.
+
+## sitbias_dual: runs at rng low take 1.8 times the driver's
+
+The plan allows each run of the variant at rng low at most 1.5 times the driver's same run. The timed
+`signoff sim` at tt and rng low of each shared testbench on both configurations (2026-12-23, the README's
+table) gives 1.4 to 2.2 times, 1.8 in all, with no fallback in any run. Cause: in the kit's HSPICE
+compatibility mode every DC point is a new operating point, so each run costs its Newton iterations times the
+cost of one iteration, and one iteration evaluates every MOSFET. The variant has 319 against the driver's 193,
+1.65 times, and needs 1.07 times the iterations in the dc testbench. Three changes were made and measured on
+the dc testbench at tt, each against the driver's run in the same batch (by hand with signoff's start-up
+file, 2026-12-23):
+- The weak holds and parks and the park decision from the bias diode's current gave way to firm ties once
+  parked and an idle reading from the current ramp: 22.0 s against the driver's 5.0 s became 11.8 s.
+- The repeated units of n2, p2, the p1 source and the bias mirror became one instance each with m and the
+  kit's mult: 9.6 s against 5.3 s, and 7.8 s against 4.3 s run alone, 1.8 times.
+- The parked wells' clamps, which had not helped convergence, were taken out: 7.7 s, no change in time.
+The ramps' ties that the high range needs then added 18 devices: 8.6 s against 4.6 s, 1.9 times. A second
+limit written for the stage with merged units would save 16 more devices, about 5%. The figure stays above 1.5
+while the 10 mA stage and its limit add about 120 MOSFETs to the driver's 193.
