@@ -44,10 +44,11 @@ let limit_onset_mv = 1000 * worst
 echo "limit_onset_mv = $&limit_onset_mv"
 
 * ONSET CURRENT
-* Load stepped in 100 steps from -reach to +reach at 2.25 V, 100 uA each in the 1 mA range. The onset is the smallest load, each
-* way, that moves out by more than 1 mV, taken without meas so that a limit that never acts reads
-* the end of the sweep. In the 10 mA range reach must stay below the short-circuit current, or
-* the source drives out beyond a rail and the sweep fails to converge.
+* Load stepped in 100 steps from -reach to +reach at 2.25 V, 100 uA each in the 1 mA range, so
+* point 50 is unloaded. The onset is the smallest load, each way, that moves out by more than 1 mV,
+* taken without meas so that a limit that never acts reads the end of the sweep. In the 10 mA
+* range reach must stay below the short-circuit current, or the source drives out beyond a rail
+* and the sweep fails to converge.
 let start = -reach
 let pitch = reach / 50
 dc iload $&start $&reach $&pitch

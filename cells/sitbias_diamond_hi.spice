@@ -37,14 +37,15 @@ xccramp cramp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF, about 1.1 V/us
 * Outside a range change each ramp is tied to its rail, so that every state of en and rng has one
 * firm operating point. A window opens on each edge of on through a coupling capacitor, whose node
 * a sink from bn then discharges, and closes about 22 us later at tt, some 15 us after both ramps
-* have ended; range_change holds at every corner, so no tie closes on a moving ramp. While a window is open only the ramps' currents move them. Outside the windows
-* the ties hold the ramps at vdd with on high and at vss with on low. In DC both window nodes sit
-* at vss, where nothing needs to hold them firmly. Held by their 1.4 and 2.8 uA currents alone, the
-* ramps sat near vss under the conductance that ngspice places on every node while it steps gmin,
-* the stage read as parked with rng high, and the DC sweeps at rng high fell back to transient
-* operating points at every corner. A reset of the window node by off, tried first, overlapped
-* on's own edge, so the window opened to 1.6 V instead of 4.9 V and closed in 2 us, before the
-* current ramp had ended, and the tie's step moved out by 69 mV (range testbench at tt).
+* have ended; range_change holds at every corner, so no tie closes on a moving ramp. While a
+* window is open only the ramps' currents move them. Outside the windows the ties hold the ramps
+* at vdd with on high and at vss with on low. In DC both window nodes sit at vss, where nothing
+* needs to hold them firmly. Held by their 1.4 and 2.8 uA currents alone, the ramps sat near vss
+* under the conductance that ngspice places on every node while it steps gmin, the stage read as
+* parked with rng high, and the DC sweeps at rng high fell back to transient operating points at
+* every corner. A reset of the window node by off, tried first, overlapped on's own edge, so the
+* window opened to 1.6 V instead of 4.9 V and closed in 2 us, before the current ramp had ended,
+* and the tie's step moved out by 69 mV (range testbench at tt).
 xwon_c on won sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, so won rises to about 4.9 V on on's edge
 xwon_snk won bn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.17 uA, 22 us from 4.9 V to the detector's 1 V at tt; on's falling edge takes won below vss, and the sink then conducts from vss
 xwon_ip won_b won vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, so it trips about one NMOS threshold above vss
