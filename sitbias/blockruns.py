@@ -17,6 +17,7 @@ DECKS = ("model_open", "model_closed")
 RIPPLE = 0.2                                   # V peak to peak on vdd
 RIPPLE_FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1meg": 1e6}
 NOISE_SEED = 1
+NOISE_BAND = (10.0, 1e6)                       # Hz, where the model's G follows the transistors'
 NGSPICE_ERROR = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*too many iterations)", re.IGNORECASE)
 
 
@@ -109,6 +110,20 @@ def ramp_residual(folder):
     return (inside, deviation), float(np.max(np.abs(deviation)))
 
 
+def band_noise(names, noise, density):
+    """Noise power (V^2) in NOISE_BAND of the model's density and of ngspice's own total, onoise_spectrum."""
+    if "onoise_spectrum" not in names:
+        raise ValueError("noise results carry no onoise_spectrum")
+    frequency = noise[names[0]]
+    low, high = NOISE_BAND
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(band) < 2 or not np.any(np.isclose(frequency[band], [[low], [high]]), axis=1).all():
+        raise ValueError(f"the noise sweep does not hold {low:g} Hz and {high:g} Hz")
+    spectrum = np.real(np.asarray(noise["onoise_spectrum"], dtype=float))
+    return (model.integrate_density(frequency[band], density[band]),
+            model.integrate_density(frequency[band], spectrum[band]))
+
+
 def magnitude_on(axis, frequency, response):
     """|response| carried onto another frequency axis, interpolated log-log."""
     return np.exp(np.interp(np.log(axis), np.log(frequency), np.log(np.abs(response))))
@@ -149,6 +164,7 @@ def main(argv=None):
         devices = model.device_densities(names, noise)
         transistor_gain = magnitude_on(noise_frequency, frequency, closed["v(out)"])
         density, dropped = model.output_noise(noise_frequency, devices, transistor_gain, loop)
+        noise_model_band, noise_ngspice_band = band_noise(names, noise, density)
 
         residual, inl = ramp_residual(folder)
         errors = te_errors(loop, residual, noise_frequency, density)
@@ -187,6 +203,9 @@ def main(argv=None):
         "psrr_1meg_db": -20 * np.log10(np.abs(loop.supply_transfer(1e6))),
         "zout_1meg_ohm": float(np.abs(loop.output_impedance(1e6))),
         "noise_uv": np.sqrt(model.integrate_density(noise_frequency, density)) * 1e6,
+        "noise_band_uv": np.sqrt(noise_model_band) * 1e6,
+        "noise_ngspice_band_uv": np.sqrt(noise_ngspice_band) * 1e6,
+        "noise_band_err_pct": 100 * (noise_model_band / noise_ngspice_band - 1),
         "inl_mv": inl * 1e3,
     }
     figures.update({f"te_err_{label}_pct": value for label, value in errors.items()})

@@ -122,10 +122,45 @@ def test_noise_through_a_one_pole_transistor_gain():
 
 
 def test_device_totals_are_told_from_generators():
-    names = ["frequency", "inoise_spectrum", "onoise.m.x1.m0", "onoise.m.x1.m0.id", "onoise.m.x1.m0.1overf",
-             "onoise.r.x2.r0", "onoise.r.x2.r0.thermal", "onoise_spectrum"]
+    # Names as ngspice 45 writes them for a MOSFET, a resistor in a subcircuit, a top-level
+    # resistor and a diode.
+    names = ["frequency", "inoise_spectrum",
+             "onoise.m.x1.m0", "onoise.m.x1.m0.id", "onoise.m.x1.m0.1overf",
+             "onoise_r.x2.rbody", "onoise_r.x2.rbody_thermal", "onoise_r.x2.rbody_1overf",
+             "onoise_rdac", "onoise_rdac_thermal", "onoise_rdac_1overf",
+             "onoise_d.x3.dwell", "onoise_d.x3.dwell_id", "onoise_d.x3.dwell_rs", "onoise_d.x3.dwell_1overf",
+             "onoise_spectrum"]
     waves = {name: np.ones(3) for name in names}
-    assert sorted(model.device_densities(names, waves)) == ["m.x1.m0", "r.x2.r0"]
+    assert sorted(model.device_densities(names, waves)) == ["d.x3.dwell", "m.x1.m0", "r.x2.rbody", "rdac"]
+
+
+def test_an_unknown_noise_vector_fails():
+    names = ["frequency", "onoise.m.x1.m0", "onoise.m.x1.m0.id", "onoise.x4.m0", "onoise_spectrum"]
+    waves = {name: np.ones(3) for name in names}
+    with pytest.raises(ValueError, match=r"onoise\.x4\.m0"):
+        model.device_densities(names, waves)
+
+
+def test_band_noise_against_ngspice_total():
+    frequency = np.logspace(1, 8, 71)
+    names = ["frequency", "onoise_spectrum"]
+    noise = {"frequency": frequency, "onoise_spectrum": np.full(71, 2e-16)}
+    model_band, ngspice_band = blockruns.band_noise(names, noise, np.full(71, 1e-16))
+    assert model_band == pytest.approx(1e-16 * (1e6 - 10), rel=1e-9)
+    assert ngspice_band == pytest.approx(2e-16 * (1e6 - 10), rel=1e-9)
+
+
+def test_band_noise_without_ngspice_total_fails():
+    frequency = np.logspace(1, 8, 71)
+    with pytest.raises(ValueError, match="onoise_spectrum"):
+        blockruns.band_noise(["frequency"], {"frequency": frequency}, np.ones(71))
+
+
+def test_band_noise_off_the_band_edges_fails():
+    frequency = np.logspace(1.05, 8.05, 71)
+    noise = {"frequency": frequency, "onoise_spectrum": np.ones(71)}
+    with pytest.raises(ValueError, match="does not hold"):
+        blockruns.band_noise(["frequency", "onoise_spectrum"], noise, np.ones(71))
 
 
 # RAW FILES OF THE BLOCK RUNS
