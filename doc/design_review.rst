@@ -203,6 +203,13 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
        2.67 V, pin at 2.12 V, dc testbench).
      - ibias_headroom row (at least 1.5 V at every corner); the dc testbench at
        every crossing in ``make crossings``.
+   * - H4
+     - The model's noise kept only MOSFETs. Resistors and diodes, named
+       onoise_r and onoise_d, were dropped.
+     - low
+     - The reader counts every generator that ngspice names.
+     - model_noise row, within 10% of onoise_spectrum to 1 MHz; reader unit
+       tests.
    * - K1
      - The divider's lower end returns to the core's vss, so any drop on vss
        reaches out multiplied by 7. p2's 1.1 mA along the diamond's vss rail

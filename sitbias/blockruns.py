@@ -173,7 +173,7 @@ def main(argv=None):
         return 1
 
     # NOISE CONTRIBUTIONS
-    # Integrated here from each device's spectrum and printed once, never ngspice's total.
+    # Integrated from each kept device's density, so a left-out switch takes no share.
     shares = {}
     for device, density_of in devices.items():
         if device not in dropped:

@@ -126,6 +126,9 @@ def bandwidth_of(frequency, response):
 
 # NOISE
 
+SPECTRA = ("inoise_spectrum", "onoise_spectrum")
+
+
 def integrate_density(frequency, density):
     """Integral of a one-sided density over frequency, exact for power-law segments."""
     frequency = np.asarray(frequency, dtype=float)
@@ -148,17 +151,27 @@ def integrate_density(frequency, density):
 def device_densities(names, waves):
     """Each device's output noise density (V^2/Hz), from ngspice's per-generator vectors.
 
-    A device's total is the vector whose name heads its generators (onoise.DEVICE.id and so on).
+    A device's total heads its generators: onoise.m.X with onoise.m.X.id and onoise.m.X.1overf for
+    a MOSFET, onoise_r.X with onoise_r.X_thermal and onoise_r.X_1overf for a resistor, onoise_d.X
+    with onoise_d.X_id for a diode. Any other vector than the sweep and the two spectra voids the run.
     """
-    devices = {}
-    for name in names:
-        if not name.startswith("onoise.") or name == "onoise_spectrum":
-            continue
-        if any(other.startswith(name + ".") for other in names):
-            devices[name[len("onoise."):]] = np.real(np.asarray(waves[name], dtype=float))
-    if not devices:
+    vectors = [name for name in names[1:] if name not in SPECTRA]
+    unknown = [name for name in vectors if not name.startswith(("onoise.", "onoise_"))]
+    if unknown:
+        raise ValueError(f"unknown noise vector {unknown[0]}")
+    present = set(vectors)
+    heads = {}
+    for name in vectors:
+        heads[name] = [name[:cut] for cut in range(len(name)) if name[cut] in "._" and name[:cut] in present]
+    totals = {head for found in heads.values() for head in found}
+    for name in vectors:
+        if name not in totals and not heads[name]:
+            raise ValueError(f"noise vector {name} is neither a device's total nor one of its generators")
+        if name in totals and heads[name]:
+            raise ValueError(f"noise vector {name} is both a device's total and a generator of {heads[name][0]}")
+    if not totals:
         raise ValueError("noise results carry no per-device contributions")
-    return devices
+    return {name[len("onoise") + 1:]: np.real(np.asarray(waves[name], dtype=float)) for name in sorted(totals)}
 
 
 def output_noise(frequency, devices, transistor_gain, loop, may_drop=("xlshift.", "xlshift_rng.", "xhigh.")):

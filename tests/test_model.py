@@ -141,6 +141,14 @@ def test_an_unknown_noise_vector_fails():
         model.device_densities(names, waves)
 
 
+def test_a_total_that_is_also_a_generator_fails():
+    # A top-level resistor named r would head every resistor inside a subcircuit.
+    names = ["frequency", "onoise_r", "onoise_r_thermal", "onoise_r.x2.rbody", "onoise_r.x2.rbody_thermal"]
+    waves = {name: np.ones(3) for name in names}
+    with pytest.raises(ValueError, match=r"onoise_r\.x2\.rbody is both"):
+        model.device_densities(names, waves)
+
+
 def test_band_noise_against_ngspice_total():
     frequency = np.logspace(1, 8, 71)
     names = ["frequency", "onoise_spectrum"]

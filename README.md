@@ -71,8 +71,9 @@ is the product's datasheet.
 
 ## Results
 
-The table comes from spec/table.md of `signoff run signoff/sitbias.toml` (run of 2026-12-23 on this
-revision, SIGNOFF PASS). In the rows marked "extracted core" the diamond and the divider are simulated from
+The table comes from spec/table.md of `signoff run signoff/sitbias.toml --only spec` (run of 2026-12-24 on
+this revision, every row met). The whole run on the revision before (2026-12-23) gave the same figures for every
+row that it had, and ended SIGNOFF PASS with its DRC, LVS and planted faults. In the rows marked "extracted core" the diamond and the divider are simulated from
 their extracted layouts (capacitance only), and the OTA, bias block, level shifter and sitbias_limit from their
 schematics, with junction areas and estimated wire loads. Rows marked "model" come from sitbias/model.py, whose parameters
 the model testbench takes from block runs with the same netlists. Rows run at tt, ss_hot, ss_cold and ff_cold,
@@ -98,6 +99,7 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
 | Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
+| Model output noise from 10 Hz to 1 MHz against ngspice's total, in power (own row) | within 10% | -0.27% | ss_hot | model and extracted core |
 | Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.5 uV | ss_hot | extracted core |
 | Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 72.3 dB | ss_cold | extracted core |
 | Ground rejection at 1 MHz (own row) | at least 30 dB | 35.9 dB | ss_cold | extracted core |
@@ -357,7 +359,7 @@ the oxide testbench's second operating point. The probe model draws I(V) = 2 mA 
 | diamond_supply | the diamond alone, biased by the bias block's schematic, input swept through the CS stage's 1.29 MOhm, the sense drains on 0 V meters | supply_ma at out = 2.25 V, sense_ua |
 | divider_ratio | the divider alone, out at 2.25 V, 200 fF on fb | ratio |
 | ota_margin | the driver at the lowest input (crossings only) | margin_v, the input pair's least Vsd - Vdsat |
-| model | command `python3 -m sitbias.blockruns`: model_open.sp breaks the loop at the divider's top (1 GH to out, 1 F to the injection) for the loop gain, the supply path and the output impedance; model_closed.sp runs the closed loop's AC, .noise and a DC ramp into the probe; then the model and its 10 ms sweeps | bw_err_pct, the model's parameters, psrr_1meg_db, noise_uv, and te_err_*_pct for ripple at 10 kHz, 100 kHz and 1 MHz, nonlinearity, noise, gain and offset, and all together |
+| model | command `python3 -m sitbias.blockruns`: model_open.sp breaks the loop at the divider's top (1 GH to out, 1 F to the injection) for the loop gain, the supply path and the output impedance; model_closed.sp runs the closed loop's AC, .noise and a DC ramp into the probe; then the model and its 10 ms sweeps | bw_err_pct, the model's parameters, psrr_1meg_db, noise_uv (10 Hz to 100 MHz), noise_band_err_pct (the model's noise power from 10 Hz to 1 MHz against the integral of ngspice's onoise_spectrum), and te_err_*_pct for ripple at 10 kHz, 100 kHz and 1 MHz, nonlinearity, noise, gain and offset, and all together |
 
 ## Runs outside CI
 

@@ -120,7 +120,9 @@ cell's extraction, in the 50 pF of probe and cable load.
 The rows are judged at tt (5.0 V, 27 C), ss_hot (4.5 V, 85 C), ss_cold (4.5 V, -20 C) and ff_cold (5.5 V,
 -20 C), with res and cap at the process's side, and 30 mismatch samples at tt for the gain and offset rows.
 
-The figures come from `signoff run signoff/sitbias.toml` of 2026-12-23, which ended SIGNOFF PASS. In every
+The figures come from `signoff run signoff/sitbias.toml --only spec` of 2026-12-24, in which every row was met.
+The whole run on the revision before (2026-12-23) gave the same figures for every row that it had, and ended
+SIGNOFF PASS. In every
 transistor row the diamond and the divider are simulated from their extracted layouts (capacitance only), and
 the OTA, bias block, level shifter and the limit's mirrors from their schematics with junction areas and
 estimated wire loads; the
@@ -147,6 +149,7 @@ from block runs at the same corner (see Model below).
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
 | Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
+| Model output noise from 10 Hz to 1 MHz against ngspice's total, in power (own row) | within 10% | -0.27% | ss_hot | model and extracted core |
 | Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.5 uV | ss_hot | extracted core |
 | Ground rejection at 10 kHz, vss against agnd (own row) | at least 60 dB | 72.3 dB | ss_cold | extracted core |
 | Ground rejection at 1 MHz (own row) | at least 30 dB | 35.9 dB | ss_cold | extracted core |
@@ -226,12 +229,26 @@ the model's.
 ![Output noise density](datasheet_noise.png)
 
 The output noise is the model's: the density that ngspice's .noise gives each device, referred to the input
-through the transistors' own closed-loop gain and multiplied by |G| of the model. It is integrated in Python,
-because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise and ngspice's integrated total cannot
-be trusted with the level shifter's switches in the circuit. From 10 Hz to 100 MHz it is 232 to 257 uV rms.
-The OTA's mirror devices carry about three quarters of the power and the input pair a fifth. The density
-is 1/f below about 10 kHz, but most of the integrated power lies in the flat part between 10 kHz and the
-loop's bandwidth.
+through the transistors' own closed-loop gain and multiplied by |G| of the model. Every generator that .noise
+reports is counted: the MOSFETs, the divider's and the bias block's resistors, the nulling resistor, the
+junction diodes, and the model testbench's 2 kOhm DAC resistance and ibias sink. The devices are integrated one
+by one in Python, so that a fully-on nfet_g5v0d10v5 in the level shifter, to which the kit gives negative
+thermal noise, can be left out. None was left out at any corner in the signoff run of 2026-12-24 (--only
+spec, diamond and divider extracted), from which every figure below comes.
+
+| Corner | 10 Hz to 1 MHz, model (uV rms) | Against ngspice's total (power) | 10 Hz to 100 MHz, model (uV rms) |
+|---|---|---|---|
+| tt | 242.8 | -0.18% | 299.4 |
+| ss_hot | 259.1 | -0.27% | 306.4 |
+| ss_cold | 226.5 | -0.22% | 275.9 |
+| ff_cold | 226.1 | -0.08% | 293.3 |
+
+The model testbench lists the largest contributions from 10 Hz to 100 MHz. The OTA's two mirror devices
+carry 52 to 57% of the power, the divider's two units below fb 19 to 23% (their noise reaches out with a gain
+of 7, that of the fourteen above it with a gain of 1), the input pair 14 to 16% and the DAC's 2 kOhm 2.6 to
+3.0%, or 45 to 51 uV rms. The density is 1/f below about 10 kHz, which holds about 8% of the power. Above a
+few megahertz the transistors' closed-loop gain falls at 20 dB a decade and the model's two-pole G at 40 dB, so
+from 10 Hz to 100 MHz ngspice's own total is 302 to 332 uV rms, 6 to 9% above the model's.
 
 ## Model
 
@@ -269,13 +286,13 @@ from the slope of ln(I + Iis) between Vf - 2 Te and Vp - Te/2. Each disturbance 
 - the closed-loop gain error and offset;
 - and all of them together, with the ripple at the frequency that gets through most.
 
-All errors below come from the model (signoff run of 2026-12-23), in percent of 0.25 V:
+All errors below come from the model (signoff run of 2026-12-24, --only spec), in percent of 0.25 V:
 
 | Corner | Ripple 10 kHz | Ripple 100 kHz | Ripple 1 MHz | Nonlinearity | Noise | Gain and offset | All |
 |---|---|---|---|---|---|---|---|
-| tt | 0.000002 | 0.000014 | 0.00038 | -0.00036 | 0.0129 | 0.0038 | 0.0168 |
-| ss_hot | 0.000003 | 0.000019 | 0.00035 | -0.0018 | 0.0102 | 0.0047 | 0.0161 |
-| ss_cold | 0.000002 | 0.000014 | 0.00035 | -0.00024 | 0.0127 | 0.0030 | 0.0158 |
+| tt | 0.000002 | 0.000014 | 0.00038 | -0.00036 | 0.0129 | 0.0038 | 0.0169 |
+| ss_hot | 0.000003 | 0.000019 | 0.00035 | -0.0018 | 0.0101 | 0.0047 | 0.0162 |
+| ss_cold | 0.000002 | 0.000013 | 0.00035 | -0.00024 | 0.0126 | 0.0030 | 0.0159 |
 | ff_cold | -0.0000004 | 0.000014 | 0.00021 | 0.00028 | 0.0126 | 0.0033 | 0.0165 |
 
 The ripple reaches the output as at most 1.4 mV peak at 1 MHz (ss_hot). It averages out over the many periods inside the

@@ -397,3 +397,16 @@ file, 2026-12-23):
 The ramps' ties that the high range needs then added 18 devices: 8.6 s against 4.6 s, 1.9 times. A second
 limit written for the stage with merged units would save 16 more devices, about 5%. The figure stays above 1.5
 while the 10 mA stage and its limit add about 120 MOSFETs to the driver's 193.
+
+## Model: the noise reader kept only the MOSFETs
+
+The model testbench read each device's noise from vectors named as ngspice names a MOSFET's, a total
+onoise.m.NAME with generators NAME.id and NAME.1overf. ngspice names a resistor's total onoise_r.NAME, with
+generators NAME_thermal and NAME_1overf, a diode's onoise_d.NAME, and a top-level resistor's onoise_rdac, so
+every resistor and diode was dropped without a message. The unit test fed the reader a resistor named in the
+MOSFET pattern and passed. The model's noise from 10 Hz to 1 MHz read 23 to 28% below the integral of
+ngspice's onoise_spectrum in power (model_noise row, signoff sim of the model testbench on 2026-12-24, diamond
+and divider extracted), and the datasheet gave 232 to 257 uV rms to 100 MHz with the MOSFETs' shares alone.
+The reader now counts every total that heads generators of either pattern and refuses any other vector. The
+row reads -0.08 to -0.27% (signoff run of 2026-12-24, --only spec), and the model's noise to 100 MHz is 276
+to 306 uV rms, of which the divider's two units below fb carry 19 to 23% and the DAC's 2 kOhm about 3%.
