@@ -115,11 +115,11 @@ def band_noise(names, noise, density):
     if "onoise_spectrum" not in names:
         raise ValueError("noise results carry no onoise_spectrum")
     frequency = noise[names[0]]
-    low, high = NOISE_BAND
-    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if np.count_nonzero(band) < 2 or not np.any(np.isclose(frequency[band], [[low], [high]]), axis=1).all():
-        raise ValueError(f"the noise sweep does not hold {low:g} Hz and {high:g} Hz")
-    spectrum = np.real(np.asarray(noise["onoise_spectrum"], dtype=float))
+    ends = [np.flatnonzero(np.isclose(frequency, edge)) for edge in NOISE_BAND]
+    if not all(end.size for end in ends):
+        raise ValueError(f"the noise sweep does not hold {NOISE_BAND[0]:g} Hz and {NOISE_BAND[1]:g} Hz")
+    band = slice(ends[0][0], ends[1][0] + 1)
+    spectrum = np.asarray(noise["onoise_spectrum"], dtype=float)
     return (model.integrate_density(frequency[band], density[band]),
             model.integrate_density(frequency[band], spectrum[band]))
 
