@@ -210,6 +210,13 @@ planted fault or run that shows it. Runs outside CI are ``make offset300`` and
      - The reader counts every generator that ngspice names.
      - model_noise row, within 10% of onoise_spectrum to 1 MHz; reader unit
        tests.
+   * - H5
+     - Supply rejection and held off were given without conditions.
+       Sourcing 1 mA at 3.0 V lowers rejection, and a faster vdd ramp
+       raises held off.
+     - low
+     - Each figure names its testbench's conditions.
+     - psr and startup testbenches.
    * - K1
      - The divider's lower end returns to the core's vss, so any drop on vss
        reaches out multiplied by 7. p2's 1.1 mA along the diamond's vss rail

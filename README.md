@@ -86,18 +86,18 @@ with 30 mismatch samples at tt for the gain and offset rows.
 | Phase margin into 50 pF, out of 1.5, 2.25, 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V | extracted core |
 | Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot | extracted core |
 | Ramp nonlinearity into the probe model | at most 10 mV | 0.012 mV | ss_hot | extracted core |
-| Supply rejection at 10 kHz | at least 40 dB | 83.3 dB | ss_hot | extracted core |
+| Supply rejection at 10 kHz | at least 40 dB | 83.3 dB | ss_hot, 2.25 V, no load | extracted core |
 | Supply step, 200 mV at 1 MHz | at most 20 mV | 9.6 mV | ss_hot | extracted core |
 | Quiescent supply current | at most 1.2 mA | 0.721 mA | tt | extracted core |
 | Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt | extracted core |
 | Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
 | Wake time to 1% | at most 20 us | 3.70 us | ss_cold, 4.5 V | extracted core |
-| Output held off during power-up | at most 100 mV | 55.3 mV | ss_hot, 5.5 V | extracted core |
+| Output held off during power-up | at most 100 mV | 55.3 mV | ss_hot, 5.5 V, vdd ramp of 10 us | extracted core |
 | Model bandwidth against transistors | at most 10% | 0.66% | ss_cold | model and extracted core |
-| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.9 dB | ss_hot | extracted core |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.9 dB | ss_hot, 2.25 V, no load | extracted core |
 | Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.8 mV | tt | extracted core |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
-| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot | model |
+| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot, 2.25 V, no load | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
 | Model output noise from 10 Hz to 1 MHz against ngspice's total, in power (own row) | within 10% | -0.27% | ss_hot | model and extracted core |
 | Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.5 uV | ss_hot | extracted core |
@@ -224,12 +224,12 @@ limit still holds 0.38 V (0.51). The high range's rows and the variant's own:
 | phase_margin_hi, no load and the 10 mA probe's current at 1.5, 2.25, 3.0 V | at least 50 deg | 83.8 deg | ss_hot, 3.0 V, loaded | met |
 | bandwidth_hi | at least 500 kHz | 677 kHz | ss_hot | met |
 | inl_hi, probe model at factor 10 | at most 10 mV | 0.012 mV | ss_hot | met |
-| psrr_10k_hi | at least 40 dB | 79.1 dB | ss_hot | met |
-| psrr_1meg_hi | at least 30 dB | 39.2 dB | tt | met |
+| psrr_10k_hi | at least 40 dB | 79.1 dB | ss_hot, 2.25 V, no load | met |
+| psrr_1meg_hi | at least 30 dB | 39.2 dB | tt, 2.25 V, no load | met |
 | supply_step_hi | at most 20 mV | 20.6 mV | ss_hot | not met |
 | iq_hi, both stages | at most 6 mA | 5.59 mA | tt | met |
 | sweep_hi, probe model at factor 10 | at most 50 mV | 6.4 mV | ss_hot | met |
-| held_off_hi, both power-up orders | at most 100 mV | 148.2 mV | ss_hot, 5.5 V, vdd first | not met |
+| held_off_hi, both power-up orders | at most 100 mV | 148.2 mV | ss_hot, 5.5 V, vdd first, vdd ramp of 10 us | not met |
 | range_change, both edges | at most 50 mV | 32.7 mV | ff_cold | met |
 | range_settling | at most 1 mV | 0.007 mV | ss_cold | met |
 | limit_onset_hi, 15 mA drawn or pushed | at most 1 mV | 0.010 mV | ss_hot | met |
@@ -347,7 +347,7 @@ the oxide testbench's second operating point. The probe model draws I(V) = 2 mA 
 | psr | AC on vdd at 2.25 V | psrr_10k_db, psrr_1meg_db |
 | step | 200 mV, 1 MHz square wave on vdd | peak_mv |
 | func | power-up, idle at 2.25 V with the probe held at zero, then a 100 us ramp into the probe | iq_ma, idle_probe_ma, err_mv |
-| startup | vdd ramp, vddl 10 us later, en 20 us after that | off_mv, wake_us, peaks of out, n2's gate and pd |
+| startup | vdd ramp of 10 us, vddl 10 us later, en 20 us after that (a faster vdd ramp reads a higher off_mv) | off_mv, wake_us, peaks of out, n2's gate and pd |
 | ground | 1 Ohm and an AC source in series with the power vss, every supply stacked on it, the DAC and load on agnd; operating point at 2.25 V, DC sweep of a -1 to +1 mA load, AC, then vin's ends with 1 mOhm and 1.001 Ohm in the agnd line | agnd_current_ua, ground_shift_uv, vss_move_uv, gnd_rejection_10k_db, gnd_rejection_1meg_db, agnd_offset_mv_per_ohm, agnd_gain_err_pct_per_ohm |
 | oxide | power-down operating points with vdd 200 mV above the row's 5.5 V, with agnd at vss and 50 mV below it, each surveyed by `python3 -m sitbias.oxide` from ngspice's `show` table | oxide_max_v, oxide_devices and oxide_agnd_low_max_v, with the worst device's name as ngspice cuts it |
 | limit | DC sweeps of a load on out: -1.5, 0 and +1.5 mA at 1.5, 2.25 and 3.0 V, then -5 to +5 mA in 100 uA steps at 2.25 V | limit_onset_mv, onset_drawn_ma, onset_pushed_ma |

@@ -39,6 +39,10 @@ level shifter powers the driver down and returns the output to vss through the d
 | Bias | 10 uA drawn from ibias by the chip's sink |
 | Ground | vss and agnd within 50 mV, vss the analog section's own pad |
 
+At power-up vddl must come up before en rises, and out stays near vss until en rises. The held-off figure in
+Results is taken with vdd ramping from 0 V in 10 us while vddl and en are low, vddl rising 10 us later and en
+20 us after that (startup testbench). A faster vdd ramp reads higher.
+
 ## Absolute maximum ratings
 
 | Quantity | Rating | Reason |
@@ -136,18 +140,18 @@ from block runs at the same corner (see Model below).
 | Phase margin into 50 pF, out of 1.5, 2.25 and 3.0 V | at least 50 deg | 85.2 deg | ss_hot, 3.0 V | extracted core |
 | Closed-loop -3 dB bandwidth | at least 500 kHz | 663 kHz | ss_hot | extracted core |
 | Ramp nonlinearity into the probe model | at most 10 mV | 0.012 mV | ss_hot | extracted core |
-| Supply rejection at 10 kHz | at least 40 dB | 83.3 dB | ss_hot | extracted core |
+| Supply rejection at 10 kHz | at least 40 dB | 83.3 dB | ss_hot, 2.25 V, no load | extracted core |
 | Supply step, 200 mV at 1 MHz with 10 ns edges | at most 20 mV | 9.6 mV | ss_hot | extracted core |
 | Quiescent supply current | at most 1.2 mA | 0.721 mA | tt | extracted core |
 | Sweep error into the probe model (tt alone) | at most 50 mV | 5.0 mV | tt | extracted core |
 | Sweep error into the probe model | at most 50 mV | 6.3 mV | ss_hot | extracted core |
 | Wake time to 1% | at most 20 us | 3.70 us | ss_cold, 4.5 V | extracted core |
-| Output held off during power-up | at most 100 mV | 55.3 mV | ss_hot, 5.5 V | extracted core |
+| Output held off during power-up | at most 100 mV | 55.3 mV | ss_hot, 5.5 V, vdd ramp of 10 us | extracted core |
 | Model bandwidth against the transistors | at most 10% | 0.66% | ss_cold | model and extracted core |
-| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.9 dB | ss_hot | extracted core |
+| Supply rejection at 1 MHz (stretch) | at least 30 dB | 36.9 dB | ss_hot, 2.25 V, no load | extracted core |
 | Offset, 3 sigma of 30 samples (stretch) | within 10 mV | 6.8 mV | tt | extracted core |
 | ibias pin voltage (own row) | at least 1.5 V | 1.84 V | ss_hot | extracted core |
-| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot | model |
+| Model supply rejection at 1 MHz (own row) | at least 30 dB | 36.9 dB | ss_hot, 2.25 V, no load | model |
 | Model Te error from 200 mV of supply ripple (own row) | within 0.5% | 0.0004% | tt, 1 MHz | model |
 | Model output noise from 10 Hz to 1 MHz against ngspice's total, in power (own row) | within 10% | -0.27% | ss_hot | model and extracted core |
 | Output shift from -1 to +1 mA with 1 Ohm in vss (own row) | at most 1 mV | 8.5 uV | ss_hot | extracted core |
@@ -188,9 +192,12 @@ The closed loop is flat to within 0.1 dB up to 100 kHz and falls 3 dB at 663 kHz
 
 ![Supply rejection against frequency](datasheet_psr.png)
 
-Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does. It is 36.9 to 38.7 dB at
-1 MHz and still falls slowly above, to 30.2 (ss_hot) to 32.3 dB (ff_cold) at 10 MHz (psr testbench, signoff
-run of 2026-12-23, extracted core). The supply-step figure below shows the same path in the time domain.
+Rejection falls at 20 dB a decade from about 105 dB at 1 kHz, as the loop gain does. With out at 2.25 V and
+no load it is 36.9 to 38.7 dB at 1 MHz and still falls slowly above, to 30.2 (ss_hot) to 32.3 dB (ff_cold) at
+10 MHz (psr testbench, signoff run of 2026-12-23, extracted core). Rejection is lower while out sources current
+into the probe, more so toward the top of the 1.5 to 3.0 V range, and lowest at 3.0 V sourcing 1 mA, so a
+ripple budget must not take these figures as the worst case. The supply-step figure below shows the same path
+in the time domain.
 
 ## Ground
 
@@ -332,19 +339,19 @@ the driver's table above.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Output held off during power-up, rng low | at most 100 mV | 148.2 mV | ss_hot, 5.5 V | not met |
+| Output held off during power-up, rng low | at most 100 mV | 148.2 mV | ss_hot, 5.5 V, vdd ramp of 10 us | not met |
 | Ground rejection at 1 MHz, rng low (guard) | at least 35 dB | 32.6 dB | ss_hot | not met |
 | Closed-loop gain, 10 mA range | 7.92 to 8.08 V/V | 7.9992 V/V | ss_hot | met |
 | Gain over 30 mismatch samples, 10 mA range | 7.92 to 8.08 V/V | 7.984 to 8.016 V/V | tt | met |
 | Phase margin, no load and the 10 mA probe's current | at least 50 deg | 83.8 deg | ss_hot, 3.0 V | met |
 | Closed-loop -3 dB bandwidth, 10 mA range | at least 500 kHz | 677 kHz | ss_hot | met |
 | Ramp nonlinearity into the probe model at factor 10 | at most 10 mV | 0.012 mV | ss_hot | met |
-| Supply rejection at 10 kHz, 10 mA range | at least 40 dB | 79.1 dB | ss_hot | met |
-| Supply rejection at 1 MHz, 10 mA range | at least 30 dB | 39.2 dB | tt | met |
+| Supply rejection at 10 kHz, 10 mA range | at least 40 dB | 79.1 dB | ss_hot, 2.25 V, no load | met |
+| Supply rejection at 1 MHz, 10 mA range | at least 30 dB | 39.2 dB | tt, 2.25 V, no load | met |
 | Supply step, 200 mV at 1 MHz, 10 mA range | at most 20 mV | 20.6 mV | ss_hot | not met |
 | Quiescent supply current, both stages | at most 6 mA | 5.59 mA | tt | met |
 | Sweep error into the probe model at factor 10 | at most 50 mV | 6.4 mV | ss_hot | met |
-| Output held off during power-up with rng high, both orders | at most 100 mV | 148.2 mV | ss_hot, 5.5 V | not met |
+| Output held off during power-up with rng high, both orders | at most 100 mV | 148.2 mV | ss_hot, 5.5 V, vdd ramp of 10 us | not met |
 | Output move on a range change, both edges | at most 50 mV | 32.7 mV | ff_cold | met |
 | Output shift with 15 mA drawn or pushed | at most 1 mV | 0.010 mV | ss_hot | met |
 | Mean current into a 10 Ohm short to vss, both stages | at most 40 mA | 32.8 mA | ff_cold | met |
