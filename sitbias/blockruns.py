@@ -110,11 +110,10 @@ def ramp_residual(folder):
     return (inside, deviation), float(np.max(np.abs(deviation)))
 
 
-def band_noise(names, noise, density):
+def band_noise(frequency, noise, density):
     """Noise power (V^2) in NOISE_BAND of the model's density and of ngspice's own total, onoise_spectrum."""
-    if "onoise_spectrum" not in names:
+    if "onoise_spectrum" not in noise:
         raise ValueError("noise results carry no onoise_spectrum")
-    frequency = noise[names[0]]
     ends = [np.flatnonzero(np.isclose(frequency, edge)) for edge in NOISE_BAND]
     if not all(end.size for end in ends):
         raise ValueError(f"the noise sweep does not hold {NOISE_BAND[0]:g} Hz and {NOISE_BAND[1]:g} Hz")
@@ -164,7 +163,7 @@ def main(argv=None):
         devices = model.device_densities(names, noise)
         transistor_gain = magnitude_on(noise_frequency, frequency, closed["v(out)"])
         density, dropped = model.output_noise(noise_frequency, devices, transistor_gain, loop)
-        noise_model_band, noise_ngspice_band = band_noise(names, noise, density)
+        noise_model_band, noise_ngspice_band = band_noise(noise_frequency, noise, density)
 
         residual, inl = ramp_residual(folder)
         errors = te_errors(loop, residual, noise_frequency, density)

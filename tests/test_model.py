@@ -151,9 +151,8 @@ def test_a_total_that_is_also_a_generator_fails():
 
 def test_band_noise_against_ngspice_total():
     frequency = np.logspace(1, 8, 71)
-    names = ["frequency", "onoise_spectrum"]
     noise = {"frequency": frequency, "onoise_spectrum": np.full(71, 2e-16)}
-    model_band, ngspice_band = blockruns.band_noise(names, noise, np.full(71, 1e-16))
+    model_band, ngspice_band = blockruns.band_noise(frequency, noise, np.full(71, 1e-16))
     assert model_band == pytest.approx(1e-16 * (1e6 - 10), rel=1e-9)
     assert ngspice_band == pytest.approx(2e-16 * (1e6 - 10), rel=1e-9)
 
@@ -161,14 +160,14 @@ def test_band_noise_against_ngspice_total():
 def test_band_noise_without_ngspice_total_fails():
     frequency = np.logspace(1, 8, 71)
     with pytest.raises(ValueError, match="onoise_spectrum"):
-        blockruns.band_noise(["frequency"], {"frequency": frequency}, np.ones(71))
+        blockruns.band_noise(frequency, {"frequency": frequency}, np.ones(71))
 
 
 def test_band_noise_off_the_band_edges_fails():
     frequency = np.logspace(1.05, 8.05, 71)
     noise = {"frequency": frequency, "onoise_spectrum": np.ones(71)}
     with pytest.raises(ValueError, match="does not hold"):
-        blockruns.band_noise(["frequency", "onoise_spectrum"], noise, np.ones(71))
+        blockruns.band_noise(frequency, noise, np.ones(71))
 
 
 # RAW FILES OF THE BLOCK RUNS
